@@ -1,0 +1,154 @@
+detector and hand-off: hold ramps, forced-set start and tap recovery
+.include solar_cell.inc
+
+* hold waveform, latch start state and tap start charge for each run
+.param h0=0 h1=2.0 h2=0.5 h3=2.0 t1=1m t2=2m t3=3m
+.param qset=0 tapb0=0 tapd0=0 ileak=0 up0=0 pb0=0
+
+* SUPPLIES
+Xcell vin 0 solar_cell tlight=1u tramp=10u
+Vhold hsrc 0 PWL(0 {h0} {t1} {h1} {t2} {h2} {t3} {h3})
+Rhold hsrc vh 100
+
+* DEVICE UNDER TEST
+Xdet vh det bor 0 ess_det
+Xho vh vin vsw det bor test en 0 ess_handoff
+
+* LOADS
+* Stand-in for the oscillator and pump: about 20 uA at 0.6 V and the VSW decoupling. The real
+* load is in the whole-circuit testbench.
+Xrload vsw 0 0 sky130_fd_pr__res_high_po W=0.35 L=33
+XCvsw1 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
+XCvsw2 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
+XCen en 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
+CwDET det 0 10f
+CwBOR bor 0 10f
+CwTEST test 0 20f
+* tap leak for the recovery run
+Ileakb xdet.tapb 0 {ileak}
+Ileakd xdet.tapd 0 {ileak}
+
+* START STATE
+* Zero for the ramps. The later runs start the detector settled with DET low and BOR released
+* (up0 is the hold level, pb0 the bias node) and the latch set or clear (qset).
+.ic v(vh)={h0} v(xdet.tapb)={tapb0} v(xdet.tapd)={tapd0}
+.ic v(xdet.ntap1)={0.8*h0} v(xdet.ntap4)={0.2*h0}
+.ic v(xdet.pb)={pb0} v(xdet.xd)={up0} v(xdet.zd)=0 v(xdet.dd)={up0} v(det)=0 v(xdet.hd)={up0}
+.ic v(xdet.xb)=0 v(xdet.zb)={up0} v(xdet.bb)=0 v(bor)={up0} v(xdet.hb)={up0}
+.ic v(xdet.ba)={up0} v(xdet.bgb)=0 v(xdet.bg)={up0}
+.ic v(xho.pb)={pb0} v(xho.xt)={up0} v(xho.clrt)=0 v(xho.clrb)=0
+.ic v(xho.q)={qset} v(xho.q1)={qset} v(xho.q2)={qset} v(xho.qb)=0
+.ic v(xho.qd)=0 v(xho.ed)={qset} v(xho.eb)=0 v(en)={qset}
+
+.control
+set num_threads=1
+save v(vh) v(det) v(bor) v(en) v(vin) v(xho.g) v(xho.q) v(xho.qb) i(Vhold) v(xdet.tapb) v(xdet.tapd)
+
+* RAMPS
+tran 1u 3m uic
+let ramp_q0 = v(xho.q)[0]
+let ramp_qb0 = v(xho.qb)[0]
+let ramp_en0 = v(en)[0]
+echo "ramp start: q $&ramp_q0 qb $&ramp_qb0 en $&ramp_en0"
+let ramp_vth = 0
+let ramp_drise = 0
+let ramp_dfall = 0
+let ramp_bor = 0
+let ramp_ifall = 0
+let ramp_t1v = 0
+let ramp_gvss = 0
+let ramp_rise2 = 0
+meas tran ramp_vth find v(vh) when v(en)=0.7 rise=1 from=0 to=1m
+meas tran ramp_drise find v(vh) when v(det)=0.7 rise=1 from=0 to=1m
+meas tran ramp_dfall find v(vh) when v(det)=0.7 fall=1 from=1m to=2m
+meas tran ramp_bor find v(vh) when v(bor)=0.5 rise=1 from=0 to=1m
+meas tran ramp_ifall when v(en)=0.5 fall=1 from=1m to=2m
+meas tran ramp_t1v when v(vh)=1.0 fall=1 from=1m to=2m
+meas tran ramp_gvss when v(xho.g)=0.03 fall=1 from=1m to=2m
+meas tran ramp_rise2 when v(en)=0.7 rise=1 from=2m to=3m
+let ramp_ihold = -i(Vhold)
+meas tran ramp_iavg avg ramp_ihold from=0 to=1m
+let vth_rise_v = ramp_vth
+let hyst_mv = 1000*(ramp_drise - ramp_dfall)
+if ramp_drise = 0 or ramp_dfall = 0
+  let hyst_mv = 0
+end
+let idet_na = 1e9*ramp_iavg
+let bor_v = ramp_bor
+let rearm = 0
+if ramp_ifall > 0 and ramp_ifall < ramp_t1v and ramp_gvss > ramp_ifall and ramp_gvss < 2m and ramp_rise2 > 0
+  let rearm = 1
+end
+print vth_rise_v
+print hyst_mv
+print idet_na
+print bor_v
+print rearm
+destroy all
+
+* FORCED SET
+* The latch starts set with the hold at the nominal BOR level, then the hold falls.
+alterparam h0=1.1
+alterparam h1=1.1
+alterparam h2=0.5
+alterparam h3=0.5
+alterparam t1=0.1m
+alterparam t2=1.1m
+alterparam t3=1.2m
+alterparam qset=1.1
+alterparam up0=1.1
+alterparam pb0=0.2
+alterparam tapb0=0.66
+alterparam tapd0=0.44
+reset
+tran 1u 1m uic
+let set_q0 = v(xho.q)[0]
+let set_qb0 = v(xho.qb)[0]
+let set_en0 = v(en)[0]
+echo "forced start: q $&set_q0 qb $&set_qb0 en $&set_en0"
+let set_ifall = 0
+let set_t1v = 0
+meas tran set_ifall when v(en)=0.55 fall=1
+meas tran set_t1v when v(vh)=1.0 fall=1
+meas tran set_gate find v(xho.g) at=set_t1v
+meas tran set_vin find v(vin) at=set_t1v
+let forced_clear = 0
+if set_ifall > 0 and set_ifall < set_t1v and set_gate < 0.03 and set_vin > 0.5
+  let forced_clear = 1
+end
+print forced_clear
+destroy all
+
+* TAP RECOVERY
+* Both taps start 0.4 V below their ratio with 10 fA drawn from each; the error is read after 500 ms.
+alterparam h0=1.5
+alterparam h1=1.5
+alterparam h2=1.5
+alterparam h3=1.5
+alterparam t1=1m
+alterparam t2=2m
+alterparam t3=3m
+alterparam qset=0
+alterparam up0=1.5
+alterparam pb0=0.6
+alterparam tapb0=0.5
+alterparam tapd0=0.2
+alterparam ileak=10f
+reset
+tran 100u 500m uic
+let tap_q0 = v(xho.q)[0]
+let tap_qb0 = v(xho.qb)[0]
+let tap_en0 = v(en)[0]
+echo "recovery start: q $&tap_q0 qb $&tap_qb0 en $&tap_en0"
+meas tran tap_b find v(xdet.tapb) at=500m
+meas tran tap_d find v(xdet.tapd) at=500m
+meas tran tap_h find v(vh) at=500m
+let tap_error_b = abs(tap_b - 0.6*tap_h)
+let tap_error_d = abs(tap_d - 0.4*tap_h)
+let tap_error_mv = 1000*tap_error_b
+if tap_error_d > tap_error_b
+  let tap_error_mv = 1000*tap_error_d
+end
+print tap_error_mv
+.endc
+.end

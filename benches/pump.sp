@@ -1,0 +1,119 @@
+pump: delivery into the hold held at vhold, hand-off held off by TEST
+.include ../spice/esscoldstart.sp
+.include solar_cell.inc
+
+* CELL, TOP AND TEST
+Xcell vin 0 solar_cell tlight=1u tramp=10u
+Xdut vin vhold test en 0 esscoldstart
+Cen en 0 1p
+Vtest testsrc 0 PWL(0 0 0.5u 0 0.7u 1.2)
+Rtest testsrc test 1k
+
+* HOLD
+* Ramped to vhold once the clocks run, then held through 100 ohm
+Vhold holdsrc 0 PWL(0 0 20u 0 40u {vhold})
+Rhold holdsrc vhold 100
+
+.control
+set num_threads=1
+save i(Vhold) v(vhold) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
+save v(xdut.xpump.out1) v(xdut.xpump.out2) v(xdut.xpump.out3)
+foreach k 1 2 3 4
+  save v(xdut.xpump.xstage{$k}.a) v(xdut.xpump.xstage{$k}.b)
+  foreach side a b
+    save @m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd]
+    save @m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs]
+    save @m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibd]
+    save @m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibs]
+  end
+end
+tran 5n 210u 0 uic
+
+echo "latch at start:"
+print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
+
+* CLOCK PERIOD
+* from ten PHI1 rises, 30 us after the hold reached vhold
+let phi_mid = 0.5 * vecmax(v(xdut.vsw))
+let ten_periods = -1
+let t_begin = -1
+meas tran ten_periods trig v(xdut.phi1) val=$&phi_mid rise=1 td=70u targ v(xdut.phi1) val=$&phi_mid rise=11 td=70u
+meas tran t_begin when v(xdut.phi1)=$&phi_mid rise=1 td=70u
+if ten_periods <= 0
+  echo "no clock after 70 us"
+  quit 1
+end
+let period = ten_periods / 10
+let f_mhz = 1e-6 / period
+let t_end = t_begin + 100 * period
+if t_end > 209u
+  echo "clock too slow for 100 periods"
+  quit 1
+end
+set from_s = "$&t_begin"
+set to_s = "$&t_end"
+
+* DELIVERY
+let hold_current = -1
+meas tran hold_current avg i(Vhold) from=$from_s to=$to_s
+let iout_ua = hold_current * 1e6
+
+* FORWARD BODY BIAS
+* Peak over the window of every MOS junction to its well (NMOS wells on the stage input, PMOS
+* wells on the stage output) and of each p-well to its deep n-well
+let fwd_mv = -1000
+foreach k 1 2 3 4
+  if $k = 1
+    let stage_in = v(xdut.vsw)
+    let stage_out = v(xdut.xpump.out1)
+  end
+  if $k = 2
+    let stage_in = v(xdut.xpump.out1)
+    let stage_out = v(xdut.xpump.out2)
+  end
+  if $k = 3
+    let stage_in = v(xdut.xpump.out2)
+    let stage_out = v(xdut.xpump.out3)
+  end
+  if $k = 4
+    let stage_in = v(xdut.xpump.out3)
+    let stage_out = v(vhold)
+  end
+  let junction_w = stage_in - stage_out
+  let peak_w = -1
+  meas tran peak_w max junction_w from=$from_s to=$to_s
+  let fwd_mv = max(fwd_mv, 1000 * peak_w)
+  foreach side a b
+    let node = v(xdut.xpump.xstage{$k}.{$side})
+    let junction_n = stage_in - node
+    let junction_p = node - stage_out
+    let peak_n = -1
+    let peak_p = -1
+    meas tran peak_n max junction_n from=$from_s to=$to_s
+    meas tran peak_p max junction_p from=$from_s to=$to_s
+    let fwd_mv = max(fwd_mv, 1000 * max(peak_n, peak_p))
+  end
+end
+
+* BODY-JUNCTION CHARGE
+* MOS source and drain junctions. The p-well to deep n-well junctions are left out because they
+* stay reverse-biased once the pump runs, which fwd_mv checks.
+let body_current = 0 * time
+foreach k 1 2 3 4
+  foreach side a b
+    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd])
+    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs])
+    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibd])
+    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibs])
+  end
+end
+let body_charge = -1
+meas tran body_charge integ body_current from=$from_s to=$to_s
+let body_charge_pct = 100 * body_charge / (hold_current * 100 * period)
+
+echo "f_mhz = $&f_mhz"
+echo "iout_ua = $&iout_ua"
+echo "fwd_mv = $&fwd_mv"
+echo "body_charge_pct = $&body_charge_pct"
+.endc
+.end

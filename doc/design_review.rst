@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had the specification and the plan alone, worked
+concrete cases at the worst corner by hand from the kit's model cards, and reported only faults they could show. Nothing
+was simulated in the review. The first table holds the first review and the second the cases of a later reading of the
+same plan. Each fix is in the design or its benches, and no limit of the specification was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - ss, 0 C, VIN 0.6 V, hold at 1.95 V: with f at 0.6 of typical the pump gives 1.7 to 2.5 uA once five times the
+       VSW drop is taken from its open-circuit level.
+     - serious
+     - f C of at least 11 uS per stage and branch measured at ss 0 C (about 14 uS at tt), open-circuit level net of the
+       VSW drop, 3.5 uA target at ss 0 C.
+     - pump_delivery at every corner; f_mhz of the oscillator bench at ss
+   * - DR-2
+     - pfet_01v8_lvt has a threshold of 0.62 to 0.70 V at ss 0 C against a 0.6 V gate drive, so a switch sized at tt
+       drops too much there, and one widened for ss leaks 0.35 to 1.2 uA at ff 70 C, VIN 0.8 V.
+     - serious
+     - One budget line on one device: at most 20 mV at ss 0 C and 150 nA at ff 70 C, VIN 0.8 V, with its gate kept
+       between 0 and VIN.
+     - quiescent at 70 C, VIN 0.6 and 0.8 V, every corner; pump_delivery at ss
+   * - DR-3
+     - tt, 2 MHz, 4 uA out: the pre-drivers of an output stage matched to the switch draw 1.5 to 2.7 uA alone.
+     - serious
+     - The output stage follows the output current and the pre-drivers follow f, so f is the lowest the MIM area allows
+       (about 1 MHz with 14 pF), with R x 4C <= T/10 at ss 0 C.
+     - osc_current at tt; pump_delivery at ss
+   * - DR-4
+     - A CMOS Schmitt fed from the hold trips near VHOLD / 2 with a gain of 7 to 15 on every threshold shift, 1.27 to
+       1.96 V over corners before mismatch.
+     - serious
+     - NMOS-input Schmitt against a pull-up the divider does not drive (gain about 2), input device of at least 4 um2,
+       divider of at least 2 pF.
+     - det_threshold at every corner; det_threshold_mismatch, 30 samples at each corner
+   * - DR-5
+     - After a brown-out the level shift lets go near 0.7 V while a cross-coupled latch holds its state to about 0.2 V,
+       so the hold parks near 0.8 V with EN high. A latch that powers up set does the same.
+     - serious
+     - A BOR Schmitt on a lower divider tap (0.95 to 1.25 V) holds the latch clear, the latch is skewed toward clear, and
+       only the hold domain can hold the switch off.
+     - detector bench: the 2.0, 0.5, 2.0 V sequence (rearm) and the forced-set start (forced_clear)
+   * - DR-6
+     - A 0.3 V forward-bias limit inside the ratings figure reads 170 to 200 % on a healthy pump, because backward body
+       bias forward-biases each conducting switch by its own drop.
+     - serious
+     - The ratings figure holds the breakdown ratings, with junctions in reverse. Forward bias is bounded apart, by its
+       junction charge (5 % of the pumped charge) and the model range (0.3 V steady) at the delivery point.
+     - ratings, from an empty and from a 4.0 V hold; fwd_mv and body_charge_pct of the pump bench
+   * - DR-7
+     - The divider's middle nodes touch only MIM plates and thick-oxide gates, so the operating point is singular and
+       ngspice falls back to a transient one that leaves the latch metastable.
+     - serious
+     - Every transient starts from the all-dark state with uic and prints the latch nodes at its start.
+     - that print in every bench; forced_clear of the detector bench
+   * - DR-8
+     - At VIN 0.45 V the pump never reaches the threshold, yet EN from the deck's threshold run and a failed measure
+       that keeps its old value would read as a hand-off.
+     - serious
+     - Each analysis has its own measure names and drops the vectors before it, and handoff comes from the final run's
+       end state.
+     - test that runs the coldstart bench with the cell dark and expects handoff = 0
+   * - DR-9
+     - A 5 V device gated by the 0.6 V switch gate is 0.25 V below threshold at ss 0 C, so EN cannot sense the switch.
+     - minor
+     - EN through a hold-domain delay of at least twice the switch's turn-off time at ss 0 C.
+     - quiescent; gate_at_en_v of the coldstart bench
+   * - DR-10
+     - A top-plate parasitic of 14 % of C costs 3.6 uW at 2 uA out, about 43 % efficiency.
+     - minor
+     - Top-plate parasitic at most 5 % of C.
+     - stretch_efficiency (printed, gates nothing)
+   * - DR-11
+     - The model bench and its fault reruns and the settling of a 200 pF hold add up to about 160 CPU minutes.
+     - minor
+     - Budget of 160 CPU minutes (about 25 minutes on 8 cores), pump curve as one staircase transient.
+     - the wall time of the sign-off run in the README
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The divider taps have no DC path. With hand-off done and the hold kept at 1.65 V, 10 fA of leakage takes 0.4 V
+       from a 2 pF tap in 80 s. The BOR then clears the latch and EN falls, and the DET tap's threshold moves to about
+       2.5 V, which the ss pump never reaches. Charge left by fabrication does the same.
+     - serious
+     - A DC path across each divider capacitor at the capacitors' ratio, stronger than junction leakage.
+     - tap_error_mv of the detector bench (offset charge and leakage on the taps)
+   * - SR-2
+     - After hand-off the hold capacitor alone feeds the latch, the detector and the load. From 1.65 V to the 1.1 V BOR
+       level it lasts about 92 us with 1 uA of load, after which EN falls and the pump restarts.
+     - serious
+     - The port table states that the converter must take over VHOLD and keep it above the highest BOR level, and within
+       what time. The model is to report that time at the worst corner.
+     - README port table; the model's take-over time (not built yet, listed in signoff/pending)
+   * - SR-3
+     - The ratings bench kept TEST high in both runs, so the hand-off from a 4 V hold, with VSW at 0 V under the switch,
+       was never stressed.
+     - serious
+     - The stress bench releases TEST with the hold at 4.0 V and judges the hand-off. The switch's well stays within
+       the 1.95 V rating.
+     - ratings (run from the 4.0 V hold)
+   * - SR-4
+     - TEST had no defined high level. A 1.8 V high into a gate supplied by a 4 V hold may read low, and the latch then
+       sets while TEST is high.
+     - serious
+     - TEST is a 1.8 V logic input, high at 1.2 V or more and low at 0.4 V or less, for VHOLD from 0 to 4 V, and the
+       benches drive it at 1.2 V.
+     - pump, stress and efficiency benches
+   * - SR-5
+     - If the model's pump staircase contains the 1.5 V point, the model agreement compares that point with itself and
+       reads 0 % at every corner.
+     - serious
+     - The staircase leaves 1.5 V out, and the reference is a separate settled transistor run at a 1.5 V hold.
+     - model_agreement (not built yet, listed in signoff/pending)

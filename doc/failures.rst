@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix that went in. Figures name the run
+that showed them.
+
+Kit p-well to deep n-well diode fails forward-biased
+----------------------------------------------------
+
+Every start from dark forward-biases the pump's p-well to deep n-well junctions for a moment. With the kit's pw2dn card,
+ngspice 45 either put nodes above the supply or stalled for minutes, and its sidewall charge ended runs with "timestep too
+small" at 0.27 V forward. The card's series resistance scales with area down to picohms, and its sidewall capacitance model
+breaks at the forward-bias limit (fcs x php). The pump now uses a local card, ess_pw2dn, with the kit's bottom-wall
+parameters, no series resistance and the sidewall counted as area. The substrate to deep n-well junctions stay reverse-biased
+and keep the kit's ps2dn card.
+
+Body-junction charge read 222 % of the pumped charge
+----------------------------------------------------
+
+The first pump bench summed the p-well diodes' currents, which swing by microamperes every cycle as the well capacitance is
+charged and discharged. Only the MOS drain and source junction currents are now counted, and the p-well junctions are shown
+to stay reverse-biased by the forward-bias figure.
+
+Short NMOS gave less current than a longer one
+----------------------------------------------
+
+At ss, 0 C and the same width, nfet_01v8_lvt at L 0.15 um gave 1.68 uA of pump delivery against 2.86 uA at L 0.35 um. The
+gm/ID tables show the reverse short-channel effect: the short device has the higher threshold. The pump NMOS use L 0.35 um.
+
+Loop variables in bench control blocks
+--------------------------------------
+
+In a control loop, ngspice read `xstage$k.a` as the variable `k.a` and found nothing. Writing `xstage{$k}.a` fixes it.
+
+Oscillator slow to start at ss, 0 C
+-----------------------------------
+
+The first start-up circuit fed PBIAS into NBIAS through a weak NMOS behind an L 8 um pull-up. At ss, 0 C the bias stayed
+near zero current and the ring was still stuck 20 us after VIN settled. START now pulls PBIAS straight to VSS through a
+1/0.35 um NMOS, and the bias starts from about VIN 0.47 V.
+
+Oscillator start-up left on at ff, VIN 0.7 V and above
+------------------------------------------------------
+
+An L 1 um pull-up on START beat the NBIAS-gated sink, so START sat at 0.32 to 0.39 V and the bias current grew from 0.26
+to 0.91 uA at VIN 0.8 V. The pull-up is now L 4 um and the sink 8 um wide, and START stays below 30 mV up to 0.8 V at
+every corner in a DC sweep of the bias.
+
+Ring frequency falls faster than its bias at ss
+-----------------------------------------------
+
+With a fixed starving current the ring still slowed to 0.71 to 0.8 of its typical frequency at ss, because near the rail
+the inverter devices, not the starving devices, limit each transition. With the PTAT bias on a poly resistor, f at ss,
+0 C was 0.57 of f at tt. Stronger inverters (NMOS 2/0.35, PMOS 2/0.4) bring it to 0.60, and f is set at tt so that ss,
+0 C still runs at 0.85 MHz. The plan's 0.75 ratio is not met, which costs about 40 % more oscillator current at tt.
+
+Clock duty skew
+---------------
+
+The ratioed LVT inverters tripped high, so the ring's clock ran at 55 % duty and PHI1 and PHI2 were high for 35 % and 25 %
+of the period. The first clock inverter is now skewed toward its NMOS, which brings the clock to 48 to 52 %.
+
+Driver sized by R x 4C on a grounded load
+-----------------------------------------
+
+Into 58 pF of grounded MIM the output devices sit in moderate inversion and are limited by their current for most of the
+swing, so edges at ss, 0 C ran 300 to 600 ns and the non-overlap interlock starved PHI1. The driver was sized from the
+large-signal edge instead. With the real pump as the load a falling phase is almost unloaded, and the output stage was cut
+back to 180/120 um.
+
+Wide non-overlap gap at ss
+--------------------------
+
+A 0.42/2 um sense PMOS in the non-overlap interlock tripped late and gave a 194 ns gap at ss, 0 C. A 0.42/0.8 um device
+gives 65 ns at ss, 14 ns at tt and 7 ns at ff.
+
+Oscillator bench with the hold held at 0 V
+------------------------------------------
+
+With the pump output held at 0 V until 100 us, the typical run stopped with "Timestep too small" at about 95 us. The hold
+now ramps up with VIN.

@@ -1,0 +1,87 @@
+.subckt ess_handoff VH VIN VSW DET BOR TEST EN VSS
+* BIAS
+XMref PB VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=10 L=20 AD=5 AS=5 PD=21 PS=21  ; about 2 nA at tt
+XPref PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 AD=1 AS=1 PD=5 PS=5
+
+* TEST INPUT
+* The native pull-down holds an undriven TEST low with or without a hold supply.
+XMtpd TEST VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3
+XPtst XT PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
+XNtst XT TEST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 AD=0.21 AS=0.21 PD=1.84 PS=1.84  ; off at 0.4 V ff 70 C, on at 1.2 V ss 0 C
+XPtsi CLRT XT VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNtsi CLRT XT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+
+* BROWN-OUT CLEAR
+XPbi CLRB BOR VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNbi CLRB BOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+
+* LATCH
+* Q = NOR(QB, CLRB, CLRT) and QB = NOR(DET, Q). The Q side has a long three-high PMOS stack and
+* a capacitor to VSS, and QB a capacitor to VH, so the latch comes up clear on a rising hold.
+XPq1 Q1 QB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XPq2 Q2 CLRB Q1 VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XPq3 Q CLRT Q2 VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNq1 Q QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XNq2 Q CLRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XNq3 Q CLRT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPqb1 QB1 DET VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPqb2 QB Q QB1 VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XNqb1 QB DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNqb2 QB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XCq Q VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+XCqb VH QB sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+CwQB QB VSS 1f  ; bottom plate of XCqb
+
+* LEVEL SHIFT
+* N is high only while the hold domain drives it: a follower from VIN with its gate on Q lifts
+* it and the native device pulls it down once Q is gone. Nothing holds N high from the VIN side,
+* so a dead hold domain always leaves the switch on.
+XNlsu VIN Q N VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+XNls N QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+XMnpd N VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3
+
+* VIN SWITCH GATE DRIVER
+* The first stage trips low, because at ss 0 C the follower leaves N near 0.45 V.
+XPm M N VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XNm M N VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPg G M VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 AD=2.9 AS=2.9 PD=20.6 PS=20.6  ; switch off in 0.15 us at ss 0 C
+XNg G M VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+
+* VIN SWITCH
+* Before hand-off XPwb ties the well WB to VIN. After it the follower below lifts WB to about
+* 1.0 V at ff 70 C, which cuts the leakage at VIN 0.8 V from about 400 nA to about 130 nA.
+XPsw VSW G VIN WB sky130_fd_pr__pfet_01v8_lvt W=600 L=0.8 AD=174 AS=174 PD=1201 PS=1201  ; 6 mV at 18 uA, ss 0 C
+XPwb WB Q VIN WB sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+XDwb VSS WB sky130_fd_pr__model__parasitic__diode_ps2dn area=1500 perim=1210
+
+* WELL BIAS
+* A source follower from the hold with its gate clamped by three NMOS diodes keeps WB near
+* 1.7 V at a 4 V hold, below the 1.95 V rating of the switch.
+XPwc1 WC1 PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=2 AS=2 PD=9 PS=9
+XPwc2 GC QD WC1 VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNwc GC QD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNcl1 GC GC CL1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 AD=3 AS=3 PD=13 PS=13
+XNcl2 CL1 CL1 CL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 AD=3 AS=3 PD=13 PS=13
+XNcl3 CL2 CL2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 AD=3 AS=3 PD=13 PS=13
+XNwf VH GC WB VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+
+* ENABLE DELAY AND DRIVER
+* The long PMOS charges ED slowly and the NMOS clears it at once, so EN rises late and falls early.
+XPei QD Q VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNei QD Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XPed ED QD VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 AD=0.21 AS=0.21 PD=1.84 PS=1.84  ; EN 0.77 us after Q at ss 0 C
+XNed ED QD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XCed ED VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+XPeb EB ED VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNeb EB ED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XPeo EN EB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 AD=2 AS=2 PD=9 PS=9  ; 1 pF load
+XNeo EN EB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+
+* WIRE LOADS
+CwG G VSS 60f
+CwN N VSS 5f
+CwM M VSS 3f
+CwWB WB VSS 10f
+CwQ Q VSS 3f
+CwEN EN VSS 10f
+.ends ess_handoff
