@@ -70,15 +70,15 @@ if en_peak > 0.1
     meas tran gate_at_en find v(xdut.xhandoff.g) at=$from_s
     echo "gate_at_en_v = $&gate_at_en"
 
-*   the run ends 20 us after EN: EN is still high, the switch is open and the hold no longer rises
+*   the run ends 20 us after EN: EN is still high, VSW is too low for the pump's open-circuit level
+*   (5 VSW) to reach the hold, and the hold no longer rises
     meas tran hold_at_en find v(vhold) at=$from_s
     meas tran en_end find v(en) at=$to_s
     meas tran hold_end find v(vhold) at=$to_s
     meas tran vsw_end find v(xdut.vsw) at=$to_s
-    meas tran vin_end find v(vin) at=$to_s
     echo "vsw_end_v = $&vsw_end"
     if en_end > 0.8 * hold_end
-      if vsw_end < 0.5 * vin_end
+      if 5 * vsw_end < hold_end
         if hold_end < hold_at_en
           let handoff = 1
         end

@@ -79,3 +79,26 @@ Oscillator bench with the hold held at 0 V
 
 With the pump output held at 0 V until 100 us, the typical run stopped with "Timestep too small" at about 95 us. The hold
 now ramps up with VIN.
+
+Quiescent window disturbed by the switch well
+---------------------------------------------
+
+In the coldstart testbench at tt the VIN current averaged over the 20 us after EN read -34 nA: current flowed back into
+the cell. After hand-off the VIN switch's n-well is raised from VIN to about 0.9 V by a source follower from the hold, and
+its slow subthreshold tail couples through the switch's gate capacitance into G and from there through the gate driver into
+VIN. The EN delay is shorter than that tail, so the window does not yet see leakage alone. Not fixed yet: the figure is
+still printed and judged as it is.
+
+Pump counted as running at ss, 0 C after hand-off
+-------------------------------------------------
+
+The first hand-off test asked for VSW below half of VIN 20 us after EN. At ss, 0 C the stopped oscillator draws almost
+nothing below 0.35 V, so VSW sat at 0.32 V and the test read no hand-off although the hold was falling. The testbench now
+asks that the pump's open-circuit level (5 VSW) is below the hold and that the hold is no longer rising.
+
+Stopped pump overstresses its last stage
+----------------------------------------
+
+In the stress testbench at tt, 0 C, VIN 0.8 V, hand-off from a 4.0 V hold reads 166 % of the rating: once VSW and the
+clocks stop, the lower stages discharge and stage 4's NMOS sees 3.24 V from gate to source. At ff, 0 C the same run stops
+with "Timestep too small" on the TEST receiver. Not fixed yet, and listed in signoff/pending.
