@@ -102,3 +102,42 @@ Stopped pump overstresses its last stage
 In the stress testbench at tt, 0 C, VIN 0.8 V, hand-off from a 4.0 V hold reads 166 % of the rating: once VSW and the
 clocks stop, the lower stages discharge and stage 4's NMOS sees 3.24 V from gate to source. At ff, 0 C the same run stops
 with "Timestep too small" on the TEST receiver. Not fixed yet, and listed in signoff/pending.
+
+Schmitt outputs glitched high at a low hold
+-------------------------------------------
+
+At a 0.6 to 0.8 V hold the 5 V PMOS pull-ups are weaker than the input NMOS, so DET and BOR both glitched high and could
+have set the latch. A bias-good detector now turns the Schmitt inputs off and holds both outputs low until the mirror carries
+its current.
+
+Threshold moved after the tap chain was widened
+-----------------------------------------------
+
+The tap chain's well junction capacitance landed on the taps and moved the threshold from 1.65 to 1.71 V. A smaller chain
+device (W 20 um) and a compact well estimate brought it back.
+
+VIN switch turned off at power-up
+---------------------------------
+
+The first level shift, an inverter driven from N with a half latch, drove the switch gate to VIN while N started at 0 V.
+N is now driven high only by a follower gated by Q, with a native pull-down and nothing on the VIN side that holds it high.
+This also removed a forced-clear failure at ss, where a 5 V PMOS from VIN was too slow with 0.6 V of gate drive.
+
+VIN switch leaked 354 nA
+------------------------
+
+With W 300 um and L 0.5 um the switch leaked 354 nA at ff, 70 C, VIN 0.8 V, because the well bias after hand-off is only
+about VH - 0.5 V. The switch is now W 600 um and L 0.8 um.
+
+Well bias gated by the wrong latch node
+---------------------------------------
+
+The well bias was gated by QB, which is also low whenever DET is high, so the well rose to 2.1 V with TEST high. It is now
+gated by the inverse of Q, with a wider and lower clamp.
+
+Tap DC path too weak at ss, 0 C
+-------------------------------
+
+At 0.3 V a segment, the chain of five diode-connected 5 V PMOS carries about 0.3 pA at ss, 0 C, below ngspice's gmin of
+1e-12 S a junction, so a tap started 0.4 V off is still 296 mV off after 500 ms. Not fixed yet, and listed in
+signoff/pending.
