@@ -1,5 +1,6 @@
 oscillator: ess_osc driving ess_pump, lit by a slow ramp from dark
 .include solar_cell.inc
+.include ../spice/ess_pump_wells.sp
 
 * SUPPLY
 Xcell vin 0 solar_cell tlight=1u tramp=100u
@@ -21,7 +22,8 @@ Xosc vdd vdrv phi1 phi2 0 ess_osc
 
 * LOAD
 * The pump into the hold, which a source ramps to vhold along with VIN
-Xpump vin phi1 phi2 vout 0 ess_pump
+Xpump vin phi1 phi2 out1 out2 out3 vout 0 ess_pump
+Xwells vin out1 out2 out3 vout 0 ess_pump_wells
 Vhold holdsrc 0 PWL(0 0 1u 0 101u {vhold})
 XRhold holdsrc vout sky130_fd_pr__res_generic_po W=1 L=2
 CwPHI1 phi1 0 100f

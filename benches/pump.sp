@@ -17,7 +17,7 @@ Rhold holdsrc vhold 100
 .control
 set num_threads=1
 save i(Vhold) v(vhold) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
-save v(xdut.xpump.out1) v(xdut.xpump.out2) v(xdut.xpump.out3)
+save v(xdut.out1) v(xdut.out2) v(xdut.out3)
 foreach k 1 2 3 4
   save v(xdut.xpump.xstage{$k}.a) v(xdut.xpump.xstage{$k}.b)
   foreach side a b
@@ -65,18 +65,18 @@ let fwd_mv = -1000
 foreach k 1 2 3 4
   if $k = 1
     let stage_in = v(xdut.vsw)
-    let stage_out = v(xdut.xpump.out1)
+    let stage_out = v(xdut.out1)
   end
   if $k = 2
-    let stage_in = v(xdut.xpump.out1)
-    let stage_out = v(xdut.xpump.out2)
+    let stage_in = v(xdut.out1)
+    let stage_out = v(xdut.out2)
   end
   if $k = 3
-    let stage_in = v(xdut.xpump.out2)
-    let stage_out = v(xdut.xpump.out3)
+    let stage_in = v(xdut.out2)
+    let stage_out = v(xdut.out3)
   end
   if $k = 4
-    let stage_in = v(xdut.xpump.out3)
+    let stage_in = v(xdut.out3)
     let stage_out = v(vhold)
   end
   let junction_w = stage_in - stage_out
