@@ -2,7 +2,7 @@ CONFIG := signoff/esscoldstart.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid run coldstart test pytest signoff pending clean
+.PHONY: setup gmid run coldstart crossings test pytest signoff pending clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -21,6 +21,15 @@ run: setup
 	signoff sim $(CONFIG) coldstart --corner tt
 
 coldstart: run
+
+# CROSSINGS OUTSIDE THE SIGN-OFF CORNERS
+# Recorded in doc/crossings.rst; CI does not run them.
+CROSSINGS := ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ss_low_rc,ff_high_rc
+
+crossings: setup
+	mkdir -p build
+	signoff sim crossings/crossings.toml oscillator pump detector coldstart --corner $(CROSSINGS) --samples 0 \
+		--out build/signoff/crossings 2>&1 | tee build/crossings.log
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

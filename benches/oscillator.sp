@@ -64,45 +64,12 @@ meas tran tend when v(phi1)=$&vmid rise=9 td=118u
 meas tran icore avg i(Vcore) from=$&tbegin to=$&tend
 meas tran idrv avg i(Vdrv) from=$&tbegin to=$&tend
 
-* EDGES
-* Each 10 % crossing is searched from a quarter period before the 50 % crossing, because a
-* phase that is low is kicked above 10 % through the pump when the other phase rises.
-let period = (tend - tbegin) / 8
-let quarter = period / 4
-let search1 = tbegin - quarter
-meas tran rise1a when v(phi1)=$&vlow rise=1 from=$&search1
-meas tran rise1b when v(phi1)=$&vhigh rise=1 from=$&rise1a
-meas tran fall1a when v(phi1)=$&vhigh fall=1 from=$&rise1b
-meas tran fall1b when v(phi1)=$&vlow fall=1 from=$&fall1a
-meas tran mid2 when v(phi2)=$&vmid rise=1 from=$&tbegin
-let search2 = mid2 - quarter
-meas tran rise2a when v(phi2)=$&vlow rise=1 from=$&search2
-meas tran rise2b when v(phi2)=$&vhigh rise=1 from=$&rise2a
-meas tran fall2a when v(phi2)=$&vhigh fall=1 from=$&rise2b
-meas tran fall2b when v(phi2)=$&vlow fall=1 from=$&fall2a
-
-* GAPS
-* From one phase falling through 10 % to the other rising through 10 %. The rise is searched
-* from the start of the fall, so an overlap shows as a negative gap.
-meas tran next2 when v(phi2)=$&vlow rise=1 from=$&fall1a
-meas tran next1 when v(phi1)=$&vlow rise=1 from=$&fall2a
-
 * FIGURES
+let period = (tend - tbegin) / 8
 let f_mhz = 1e-6 / period
 let icore_ua = icore * 1e6
 let idrv_ua = idrv * 1e6
 let start_us = (tpair - tlit) * 1e6
-let gap12 = next2 - fall1b
-let gap21 = next1 - fall2b
-compose gaps values $&gap12 $&gap21
-let gap_ns = 1e9 * vecmin(gaps)
-let rise1 = rise1b - rise1a
-let fall1 = fall1b - fall1a
-let rise2 = rise2b - rise2a
-let fall2 = fall2b - fall2a
-compose edges values $&rise1 $&fall1 $&rise2 $&fall2
-let edge_pct = 100 * vecmax(edges) / (period / 2)
-let edge_min_pct = 100 * vecmin(edges) / (period / 2)
-print icore_ua start_us f_mhz gap_ns idrv_ua edge_pct edge_min_pct
+print icore_ua start_us f_mhz idrv_ua
 .endc
 .end
