@@ -3,7 +3,7 @@ detector and hand-off: hold ramps, forced-set start and tap recovery
 
 * hold waveform, latch start state and tap start charge for each run
 .param h0=0 h1=2.0 h2=0.5 h3=2.0 t1=1m t2=2m t3=3m
-.param qset=0 tapb0=0 tapd0=0 ileak=0 up0=0 pb0=0
+.param qset=0 tapb0=0 tapd0=0 ileak=0 up0=0 pb0=0 tmark=1
 
 * SUPPLIES
 Xcell vin 0 solar_cell tlight=1u tramp=10u
@@ -27,6 +27,9 @@ CwTEST test 0 20f
 * tap leak for the recovery run
 Ileakb xdet.tapb 0 {ileak}
 Ileakd xdet.tapd 0 {ileak}
+* Step marks only, tied to nothing: their corners every 1 us from tmark hold the 500 ms run
+* to the main ramp's time step while the hold ramps through the trip.
+Vmark mark 0 PULSE(0 1 {tmark} 1u 1u 1u 4u)
 
 * START STATE
 * Zero for the ramps. The later runs start the detector settled with DET low and BOR released
@@ -121,21 +124,23 @@ destroy all
 
 * TAP RECOVERY
 * Both taps start 0.4 V below their ratio with 10 fA drawn from each; the error is read after 500 ms.
+* The hold then ramps on at the slope of the first run, so the threshold can be compared.
 alterparam h0=1.5
 alterparam h1=1.5
-alterparam h2=1.5
-alterparam h3=1.5
-alterparam t1=1m
-alterparam t2=2m
-alterparam t3=3m
+alterparam h2=2.0
+alterparam h3=2.0
+alterparam t1=500m
+alterparam t2=500.25m
+alterparam t3=500.3m
 alterparam qset=0
 alterparam up0=1.5
 alterparam pb0=0.6
 alterparam tapb0=0.5
 alterparam tapd0=0.2
 alterparam ileak=10f
+alterparam tmark=500m
 reset
-tran 100u 500m uic
+tran 100u 500.3m uic
 let tap_q0 = v(xho.q)[0]
 let tap_qb0 = v(xho.qb)[0]
 let tap_en0 = v(en)[0]
@@ -150,5 +155,10 @@ if tap_error_d > tap_error_b
   let tap_error_mv = 1000*tap_error_d
 end
 print tap_error_mv
+
+* no default here: a missing trip must void the run
+meas tran tap_vth find v(vh) when v(en)=0.7 rise=1 from=500m
+let vth_after_recovery_v = tap_vth
+print vth_after_recovery_v
 .endc
 .end

@@ -7,20 +7,28 @@ XCmid2 TAPB TAPD sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 XCbot TAPD VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
 CwTAPB TAPB VSS 17f  ; bottom plate of XCtop
 CwTAPD TAPD VSS 34f  ; bottom plates of XCmid1 and XCmid2
+* Two small MIMs from VH make up for the taps' load to VSS (bottom plates, chain wells, Schmitt
+* gates), so a fast ramp sees the chain's ratio too and the threshold does not depend on how fast
+* the hold rises. Their bottom plates sit on VH.
+XCtrimb TAPB VH sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1  ; about 70 fF
+XCtrimd TAPD VH sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1  ; about 45 fF
 
 * TAP DC PATH
 * Five identical diode-connected PMOS, each in its own well tied to its source, hold the taps
 * at 2/5 and 3/5 of VH at DC, so charge left on a tap or lost to leakage bleeds back to the ratio.
-XPtap1 NTAP1 NTAP1 VH VH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 AD=10 AS=10 PD=41 PS=41
-XPtap2 TAPB TAPB NTAP1 NTAP1 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 AD=10 AS=10 PD=41 PS=41
-XPtap3 TAPD TAPD TAPB TAPB sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 AD=10 AS=10 PD=41 PS=41
-XPtap4 NTAP4 NTAP4 TAPD TAPD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 AD=10 AS=10 PD=41 PS=41
-XPtap5 VSS VSS NTAP4 NTAP4 sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 AD=10 AS=10 PD=41 PS=41
-* their wells to the substrate
-XDtap1 VSS NTAP1 sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
-XDtap2 VSS TAPB sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
-XDtap3 VSS TAPD sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
-XDtap4 VSS NTAP4 sky130_fd_pr__model__parasitic__diode_ps2dn area=40 perim=26
+* LVT devices, because a 5 V PMOS passes under a picoampere at 0.3 V a segment at ss, 0 C.
+* Each sees at most 0.8 V at a 4 V hold. L 8 um keeps the chain near 50 nA at ff, 70 C on a
+* 2 V hold and gives 8 um2 of gate against mismatch of the settled ratio.
+XPtap1 NTAP1 NTAP1 VH VH sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3  ; 20 pA at 0.3 V, ss, 0 C
+XPtap2 TAPB TAPB NTAP1 NTAP1 sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
+XPtap3 TAPD TAPD TAPB TAPB sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
+XPtap4 NTAP4 NTAP4 TAPD TAPD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
+XPtap5 VSS VSS NTAP4 NTAP4 sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
+* their wells to the substrate, a compact well around each device and its tap
+XDtap1 VSS NTAP1 sky130_fd_pr__model__parasitic__diode_ps2dn area=22 perim=24
+XDtap2 VSS TAPB sky130_fd_pr__model__parasitic__diode_ps2dn area=22 perim=24
+XDtap3 VSS TAPD sky130_fd_pr__model__parasitic__diode_ps2dn area=22 perim=24
+XDtap4 VSS NTAP4 sky130_fd_pr__model__parasitic__diode_ps2dn area=22 perim=24
 
 * BIAS
 * A native NMOS with its gate on its source sets a nanoamp reference. Its threshold follows the
