@@ -27,8 +27,8 @@ CwTEST test 0 20f
 * tap leak for the recovery run
 Ileakb xdet.tapb 0 {ileak}
 Ileakd xdet.tapd 0 {ileak}
-* Step marks only, tied to nothing: their corners every 1 us from tmark hold the 500 ms run
-* to the main ramp's time step while the hold ramps through the trip.
+* Step marks only, driving nothing. Each corner is a breakpoint, so from tmark on the 500 ms run
+* steps about as finely as the first run while the hold ramps through the trip.
 Vmark mark 0 PULSE(0 1 {tmark} 1u 1u 1u 4u)
 
 * START STATE

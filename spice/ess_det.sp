@@ -10,8 +10,8 @@ CwTAPD TAPD VSS 34f  ; bottom plates of XCmid1 and XCmid2
 * Two small MIMs from VH make up for the taps' load to VSS (bottom plates, chain wells, Schmitt
 * gates), so a fast ramp sees the chain's ratio too and the threshold does not depend on how fast
 * the hold rises. Their bottom plates sit on VH.
-XCtrimb TAPB VH sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1  ; about 70 fF
-XCtrimd TAPD VH sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1  ; about 45 fF
+XCtrimb TAPB VH sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1  ; about 66 fF
+XCtrimd TAPD VH sky130_fd_pr__cap_mim_m3_1 W=4.4 L=4.4 MF=1  ; about 41 fF
 
 * TAP DC PATH
 * Five identical diode-connected PMOS, each in its own well tied to its source, hold the taps
