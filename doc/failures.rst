@@ -139,5 +139,28 @@ Tap DC path too weak at ss, 0 C
 -------------------------------
 
 At 0.3 V a segment, the chain of five diode-connected 5 V PMOS carries about 0.3 pA at ss, 0 C, below ngspice's gmin of
-1e-12 S a junction, so a tap started 0.4 V off is still 296 mV off after 500 ms. Not fixed yet, and listed in
-signoff/pending.
+1e-12 S a junction, so a tap started 0.4 V off was still 296 mV off after 500 ms. The chain is now five diode-connected
+pfet_01v8_lvt of W 1 um and L 8 um, each in its own n-well on its source. Each sees at most 0.8 V at a 4 V hold and passes
+about 20 pA at 0.3 V at ss, 0 C, so the error left is 4.35 mV there (detector testbench, ss).
+
+Threshold moved with the ramp rate once the chain conducted
+------------------------------------------------------------
+
+With the stronger chain the taps follow the chain's ratio of exactly 0.4 and 0.6 at tt and ff, while a fast ramp at ss
+still sees the capacitors, whose ratio the taps' load to VSS (bottom plates, chain wells, Schmitt gates) pulls down to
+0.3875. A ramp from 0 V and a ramp after 500 ms at 1.5 V then tripped 38 mV apart at ss. Two small MIMs from VH to the taps
+(66 and 41 fF) bring the capacitive ratio to 0.3999 and 0.5999, and the threshold after recovery now lies within 2 mV of
+the ramp's at tt and ff and within 10 mV at ss.
+
+Hysteresis at ff read high
+--------------------------
+
+With the first-cut chain the taps settled toward the chain's ratio between the rising and the falling ramp, which added to
+the hysteresis at ff (126 mV). The Schmitt's own hysteresis there is about 69 mV, which the detector testbench now reads.
+
+Threshold after recovery read the same at every corner
+------------------------------------------------------
+
+The 500 ms recovery run took steps of 10 to 40 us across the final ramp, and the measure interpolated EN over one step. A
+pulse source that drives nothing now puts a breakpoint every microsecond from the start of the ramp. A zero pulse width
+did not work, because ngspice replaces it with its default.
