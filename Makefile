@@ -2,7 +2,7 @@ CONFIG := signoff/esscoldstart.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid run coldstart test pytest signoff pending clean
+.PHONY: setup gmid layout layout-png run coldstart test pytest signoff pending clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -16,8 +16,21 @@ $(VENV)/.done: requirements.txt
 gmid: setup
 	python3 tools/gmid.py --out build/gmid
 
+# LAYOUT
+LAYOUT := build/gds/ess_pump.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ess_pump.py $(VENV)/.done
+	python3 layout/ess_pump.py $@
+
+layout-png: doc/ess_pump_layout.png
+
+doc/ess_pump_layout.png: layout/plot.py $(LAYOUT)
+	python3 layout/plot.py $(LAYOUT) $@
+
 # MAIN JOB: the whole circuit at typical
-run: setup
+run: setup layout
 	signoff sim $(CONFIG) coldstart --corner tt
 
 coldstart: run
@@ -25,11 +38,12 @@ coldstart: run
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: setup
+pytest: setup layout
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG); status=$$?; \
+	signoff run signoff/ess_pump.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
