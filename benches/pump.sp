@@ -20,6 +20,7 @@ save i(Vhold) v(vhold) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhando
 save v(xdut.out1) v(xdut.out2) v(xdut.out3)
 foreach k 1 2 3 4
   save v(xdut.xpump.xstage{$k}.a) v(xdut.xpump.xstage{$k}.b)
+  save v(xdut.xpump.xstage{$k}_a) v(xdut.xpump.xstage{$k}_b)
   foreach side a b
     save @m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd]
     save @m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs]
@@ -60,7 +61,10 @@ let iout_ua = hold_current * 1e6
 
 * FORWARD BODY BIAS
 * Peak over the window of every MOS junction to its well (NMOS wells on the stage input, PMOS
-* wells on the stage output) and of each p-well to its deep n-well
+* wells on the stage output) and of each p-well to its deep n-well. An extracted pump names its
+* inner nets xstage1_a where the schematic has xstage1.a, so both are saved and the one that
+* exists is used.
+set extracted = "$?&v(xdut.xpump.xstage1_a)"
 let fwd_mv = -1000
 foreach k 1 2 3 4
   if $k = 1
@@ -84,7 +88,11 @@ foreach k 1 2 3 4
   meas tran peak_w max junction_w from=$from_s to=$to_s
   let fwd_mv = max(fwd_mv, 1000 * peak_w)
   foreach side a b
-    let node = v(xdut.xpump.xstage{$k}.{$side})
+    if $extracted
+      let node = v(xdut.xpump.xstage{$k}_{$side})
+    else
+      let node = v(xdut.xpump.xstage{$k}.{$side})
+    end
     let junction_n = stage_in - node
     let junction_p = node - stage_out
     let peak_n = -1
@@ -95,25 +103,31 @@ foreach k 1 2 3 4
   end
 end
 
-* BODY-JUNCTION CHARGE
-* MOS source and drain junctions. The p-well to deep n-well junctions are left out because they
-* stay reverse-biased once the pump runs, which fwd_mv checks.
-let body_current = 0 * time
-foreach k 1 2 3 4
-  foreach side a b
-    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd])
-    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs])
-    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibd])
-    let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibs])
-  end
-end
-let body_charge = -1
-meas tran body_charge integ body_current from=$from_s to=$to_s
-let body_charge_pct = 100 * body_charge / (hold_current * 100 * period)
-
 echo "f_mhz = $&f_mhz"
 echo "iout_ua = $&iout_ua"
 echo "fwd_mv = $&fwd_mv"
-echo "body_charge_pct = $&body_charge_pct"
+
+* BODY-JUNCTION CHARGE
+* MOS source and drain junctions. The p-well to deep n-well junctions are left out because they
+* stay reverse-biased once the pump runs, which fwd_mv checks. The junction currents are device
+* probes, which only the schematic's instance names reach: an extracted pump's devices are
+* numbered in extraction order, so there the figure is not printed at all.
+if $extracted = 0
+  let body_current = 0 * time
+  foreach k 1 2 3 4
+    foreach side a b
+      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd])
+      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs])
+      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibd])
+      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibs])
+    end
+  end
+  let body_charge = -1
+  meas tran body_charge integ body_current from=$from_s to=$to_s
+  let body_charge_pct = 100 * body_charge / (hold_current * 100 * period)
+  echo "body_charge_pct = $&body_charge_pct"
+else
+  echo "body charge: not measured, the extracted pump has no schematic device names"
+end
 .endc
 .end

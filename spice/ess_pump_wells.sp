@@ -8,19 +8,22 @@ Xstage4 OUT3 VOUT VSS ess_pump_stage_wells
 .ends ess_pump_wells
 
 .subckt ess_pump_stage_wells IN OUT VSS
-* p-well 11 x 12 um, deep n-well with its ring 17 x 18 um, PMOS n-well 11 x 13.2 um
-DDWA IN OUT ess_pw2dn area=177
-DDWB IN OUT ess_pw2dn area=177
+* Drawn wells, as area and perimeter: each p-well 8.43 x 13.47 um (113.6 um2, 43.8 um), the
+* outer edge of each n-well ring around a deep n-well 11.83 x 16.87 um (199.6 um2, 57.4 um), and
+* the PMOS n-well 15.25 x 9.27 um (141.4 um2, 49.0 um)
+DDWA IN OUT ess_pw2dn area=157.4
+DDWB IN OUT ess_pw2dn area=157.4
 * The kit has no n-well to substrate diode, so the ps2dn card stands in for that junction.
-XDSA VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=306 perim=70
-XDSB VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=306 perim=70
-XDSP VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=145 perim=48
+XDSA VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=199.6 perim=57.4
+XDSB VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=199.6 perim=57.4
+XDSP VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=141.4 perim=49.0
 
 * P-WELL TO DEEP N-WELL JUNCTION
 * The kit's pw2dn diode can't be simulated forward-biased in ngspice 45, and every start from
 * dark forward-biases it: its series resistance scales to picohms, which swamps the solution,
 * and its sidewall charge breaks at 0.27 V. This card keeps the kit's bottom-wall parameters
-* without the series resistance, and the sidewall (44 um) is counted as area.
+* without the series resistance, and the sidewall is counted as area (1 um2 a micron of the
+* p-well's edge).
 .model ess_pw2dn d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cta=0.0016157 tpb=0.0025003 js=1.4693e-17 n=1.0791 eg=1.17 xti=3.0 tref=30
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
