@@ -33,12 +33,18 @@ UNIT = 30.0
 GAP_X, GAP_Y = 2.0, 3.0
 PLATE_EXT = 1.0    # bottom plate below its capm, where the phase vias land
 PATTERN = ["ABBA", "BAAB", "BAAB", "ABBA"]
+PHASE_LINE = 1.0   # met2 under each column; it crosses the other phase's plates, so keep it narrow
 
 STAGE_PITCH = 142.0
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def grow(box, margin):
+    x0, y0, x1, y1 = box
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
 class Layout:
@@ -158,21 +164,22 @@ class Layout:
         x0, y0, x1, y1 = device["box"]
         inner = (x0 - 1.01, y0 - 1.01, x1 + 1.01, y1 + 1.46)
         self.ring("p", *inner)
-        well_in = (inner[0] - 0.5, inner[1] - 0.5, inner[2] + 0.5, inner[3] + 0.5)
-        deep = (well_in[0] - 1.2, well_in[1] - 1.2, well_in[2] + 1.2, well_in[3] + 1.2)
-        well_out = (deep[0] - 0.5, deep[1] - 0.5, deep[2] + 0.5, deep[3] + 0.5)
+
+        # the n-well ring reaches 1.2 um inside the deep n-well edge and 0.5 um outside it
+        well_in = grow(inner, 0.5)
+        deep = grow(well_in, 1.2)
+        well_out = grow(deep, 0.5)
         self.rect("dnwell", *deep)
         for box in ((well_out[0], well_out[1], well_out[2], well_in[1]),
                     (well_out[0], well_in[3], well_out[2], well_out[3]),
                     (well_out[0], well_in[1], well_in[0], well_in[3]),
                     (well_in[2], well_in[1], well_out[2], well_in[3])):
             self.rect("nwell", *box)
-        centre = 0.85 - 0.205
-        self.ring("n", well_out[0] + centre, well_out[1] + centre, well_out[2] - centre, well_out[3] - centre)
+        band = well_in[0] - well_out[0]
+        self.ring("n", *grow(well_out, -(band - 0.41) / 2))
+
         device["in"] = inner[1] + 0.205
-        device["out"] = well_out[1] + 0.85
-        device["pwell"] = well_in
-        device["deep"] = deep
+        device["out"] = well_out[1] + band / 2
         device["outline"] = well_out
         return device
 
@@ -189,7 +196,7 @@ class Layout:
         self.rect("nwell", *well)
         for device in devices:
             device["out"] = y0 - 1.01 + 0.205
-        return devices, well
+        return devices
 
     # MIM UNIT
     def mim_unit(self, x, y):
@@ -221,7 +228,6 @@ def build(path):
     bus_y = [-35.0, -31.0]
     row_top = -11.0
 
-    stage_nets = ["VIN", "OUT1", "OUT2", "OUT3", "VOUT"]
     for stage in range(4):
         origin = stage * STAGE_PITCH
         phase = {"A": "PHI1", "B": "PHI2"} if stage % 2 == 0 else {"A": "PHI2", "B": "PHI1"}
@@ -232,8 +238,10 @@ def build(path):
             for column, branch in enumerate(pattern):
                 x = origin + column * (UNIT + GAP_X)
                 draw.mim_unit(x, y)
-                line = x + 3.0 if branch == "A" else x + 24.0
-                draw.cuts("via2", line + 0.3, y - 0.8, line + 2.7, y - 0.6, 0.2, 0.3)
+
+                # bottom plate onto its branch's phase line, top plate up to its branch's strap
+                line = x + 3.0 if branch == "A" else x + 26.0
+                draw.cuts("via2", line + 0.15, y - 0.8, line + PHASE_LINE - 0.15, y - 0.6, 0.2, 0.3)
                 strap = y + 7.0 if branch == "A" else y + 20.0
                 for via_x in (x + 9.6, x + 19.6):
                     draw.rect("via4", via_x, strap + 1.1, via_x + 0.8, strap + 1.9)
@@ -244,10 +252,10 @@ def build(path):
         # phase lines under every column, up to the phase rails
         for column in range(4):
             x = origin + column * (UNIT + GAP_X)
-            for branch, line in (("A", x + 3.0), ("B", x + 24.0)):
+            for branch, line in (("A", x + 3.0), ("B", x + 26.0)):
                 rail = rail_y[phase[branch]]
-                draw.rect("met2", line, -PLATE_EXT, line + 3.0, rail + 3.0)
-                draw.cuts("via2", line + 0.3, rail + 0.3, line + 2.7, rail + 2.7, 0.2, 0.3)
+                draw.rect("met2", line, -PLATE_EXT, line + PHASE_LINE, rail + 3.0)
+                draw.cuts("via2", line + 0.15, rail + 0.3, line + PHASE_LINE - 0.15, rail + 2.7, 0.2, 0.3)
 
         # top-plate spines, dropped to the node tracks
         top = 3 * (UNIT + GAP_Y) + 23.0
@@ -264,7 +272,7 @@ def build(path):
         mna = draw.nmos_in_deep_nwell(left + 3.21, y_n, NMOS)
         mnb = draw.nmos_in_deep_nwell(mna["outline"][2] + 6.0 + 3.21, y_n, NMOS)
         y_p = row_top - 1.86 - PMOS["width"]
-        (mpa, mpb), well = draw.pmos_pair(mnb["outline"][2] + 5.0 + 1.41, y_p, PMOS)
+        mpa, mpb = draw.pmos_pair(mnb["outline"][2] + 5.0 + 1.41, y_p, PMOS)
 
         # drains and cross-coupled gates up to the node tracks
         for device, drain, gate in ((mna, "A", "B"), (mnb, "B", "A"), (mpa, "A", "B"), (mpb, "B", "A")):
@@ -285,7 +293,9 @@ def build(path):
         draw.stub(mpb["box"][0] + 1.5, mpb["out"], bus_out, start_via="via1")
 
     # CHAIN BUSES
-    span = lambda first, last: (first * STAGE_PITCH - 6.0, last * STAGE_PITCH + array_width + 6.0)
+    def span(first, last):
+        return first * STAGE_PITCH - 6.0, last * STAGE_PITCH + array_width + 6.0
+
     segments = [(0, 0, 0, "VIN"), (1, 0, 1, "OUT1"), (0, 1, 2, "OUT2"), (1, 2, 3, "OUT3"), (0, 3, 3, "VOUT")]
     for bus, first, last, net in segments:
         x0, x1 = span(first, last)
