@@ -34,6 +34,7 @@ GAP_X, GAP_Y = 2.0, 3.0
 PLATE_EXT = 1.0    # bottom plate below its capm, where the phase vias land
 PATTERN = ["ABBA", "BAAB", "BAAB", "ABBA"]
 PHASE_LINE = 1.0   # met2 under each column; it crosses the other phase's plates, so keep it narrow
+STRAP = {"A": 8.5, "B": 21.5}   # met5 strap centres above each row; they cross the other branch
 
 STAGE_PITCH = 142.0
 
@@ -242,12 +243,13 @@ def build(path):
                 # bottom plate onto its branch's phase line, top plate up to its branch's strap
                 line = x + 3.0 if branch == "A" else x + 26.0
                 draw.cuts("via2", line + 0.15, y - 0.8, line + PHASE_LINE - 0.15, y - 0.6, 0.2, 0.3)
-                strap = y + 7.0 if branch == "A" else y + 20.0
+                strap = y + STRAP[branch]
                 for via_x in (x + 9.6, x + 19.6):
-                    draw.rect("via4", via_x, strap + 1.1, via_x + 0.8, strap + 1.9)
+                    draw.rect("via4", via_x, strap - 0.4, via_x + 0.8, strap + 0.4)
 
-            draw.rect("met5", origin - 6.0, y + 7.0, origin + array_width + 1.0, y + 10.0)
-            draw.rect("met5", origin - 1.0, y + 20.0, origin + array_width + 6.0, y + 23.0)
+            # straps at the minimum met5 width, to keep the coupling between A and B low
+            draw.rect("met5", origin - 6.0, y + STRAP["A"] - 0.8, origin + array_width + 1.0, y + STRAP["A"] + 0.8)
+            draw.rect("met5", origin - 1.0, y + STRAP["B"] - 0.8, origin + array_width + 6.0, y + STRAP["B"] + 0.8)
 
         # phase lines under every column, up to the phase rails
         for column in range(4):
@@ -258,7 +260,7 @@ def build(path):
                 draw.cuts("via2", line + 0.15, rail + 0.3, line + PHASE_LINE - 0.15, rail + 2.7, 0.2, 0.3)
 
         # top-plate spines, dropped to the node tracks
-        top = 3 * (UNIT + GAP_Y) + 23.0
+        top = 3 * (UNIT + GAP_Y) + STRAP["B"] + 0.8
         spine = {"A": (origin - 6.0, origin - 3.0), "B": (origin + array_width + 3.0, origin + array_width + 6.0)}
         for branch, (x0, x1) in spine.items():
             ty = track_y[branch]
