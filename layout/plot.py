@@ -9,6 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
+from ess_pump import STRAP  # noqa: E402
+
 # layer, colour, opacity, drawing order (contacts and vias are left out)
 STYLE = [
     ((64, 18), "#8c6bb1", 0.25),   # deep n-well
@@ -37,6 +39,15 @@ def plot(gds, png):
         if layer in by_layer:
             axes.add_collection(PolyCollection(by_layer[layer], facecolors=colour, edgecolors="none",
                                                alpha=alpha))
+    # branch of each unit capacitor, from the strap that its top-plate vias sit under
+    vias = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (71, 44)]
+    for capm in by_layer.get((89, 44), []):
+        (cx0, cy0), (cx1, cy1) = capm.min(axis=0), capm.max(axis=0)
+        heights = {round((v0[1] + v1[1]) / 2 - cy0, 2) for v0, v1 in vias
+                   if cx0 <= v0[0] and v1[0] <= cx1 and cy0 <= v0[1] and v1[1] <= cy1}
+        branch = "".join(name for name, height in STRAP.items() if height in heights)
+        axes.text((cx0 + cx1) / 2, (cy0 + cy1) / 2, branch, fontsize=9, ha="center", va="center")
+
     for label in cell.labels:
         axes.text(*label.origin, label.text, fontsize=8, ha="center", va="center",
                   bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
