@@ -113,7 +113,8 @@ class Layout:
     def mos(self, kind, x, y, fingers, width, length):
         """Fingered MOS with all gates on one poly bar above the channel.
 
-        Returns the drain bus and gate pad (met2) and the source rails (met1)."""
+        Sources run down to the ring below the channel on met1. Returns where a wire can leave
+        the drain bus and the gate pad (both met2), and the diffusion box."""
         pitch = length + SD
         right = x + fingers * length + (fingers + 1) * SD
         top = y + width
