@@ -2,7 +2,7 @@ CONFIG := signoff/esscoldstart.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid run coldstart crossings test pytest signoff pending clean
+.PHONY: setup gmid layout layout-png run coldstart crossings test pytest signoff pending clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -16,8 +16,21 @@ $(VENV)/.done: requirements.txt
 gmid: setup
 	python3 tools/gmid.py --out build/gmid
 
+# LAYOUT
+LAYOUT := build/gds/ess_pump.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ess_pump.py $(VENV)/.done
+	python3 layout/ess_pump.py $@
+
+layout-png: doc/ess_pump_layout.png
+
+doc/ess_pump_layout.png: layout/plot.py $(LAYOUT)
+	python3 layout/plot.py $(LAYOUT) $@
+
 # MAIN JOB: the whole circuit at typical
-run: setup
+run: setup layout
 	signoff sim $(CONFIG) coldstart --corner tt
 
 coldstart: run
@@ -26,19 +39,19 @@ coldstart: run
 # Recorded in doc/crossings.rst; CI does not run them.
 CROSSINGS := ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ss_low_rc,ff_high_rc
 
-crossings: setup
-	mkdir -p build
+crossings: setup layout
 	signoff sim crossings/crossings.toml oscillator pump detector coldstart --corner $(CROSSINGS) --samples 0 \
-		--out build/signoff/crossings 2>&1 | tee build/crossings.log
+		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: setup
+pytest: setup layout
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG); status=$$?; \
+	signoff run signoff/ess_pump.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
