@@ -21,12 +21,6 @@ save v(xdut.out1) v(xdut.out2) v(xdut.out3)
 foreach k 1 2 3 4
   save v(xdut.xpump.xstage{$k}.a) v(xdut.xpump.xstage{$k}.b)
   save v(xdut.xpump.xstage{$k}_a) v(xdut.xpump.xstage{$k}_b)
-  foreach side a b
-    save @m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd]
-    save @m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs]
-    save @m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibd]
-    save @m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibs]
-  end
 end
 tran 5n 210u 0 uic
 
@@ -107,27 +101,5 @@ echo "f_mhz = $&f_mhz"
 echo "iout_ua = $&iout_ua"
 echo "fwd_mv = $&fwd_mv"
 
-* BODY-JUNCTION CHARGE
-* MOS source and drain junctions. The p-well to deep n-well junctions are left out because they
-* stay reverse-biased once the pump runs, which fwd_mv checks. The junction currents are device
-* probes, which only the schematic's instance names reach: an extracted pump's devices are
-* numbered in extraction order, so there the figure is not printed at all.
-if $extracted = 0
-  let body_current = 0 * time
-  foreach k 1 2 3 4
-    foreach side a b
-      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibd])
-      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmn{$side}.msky130_fd_pr__nfet_01v8_lvt[ibs])
-      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibd])
-      let body_current = body_current + abs(@m.xdut.xpump.xstage{$k}.xmp{$side}.msky130_fd_pr__pfet_01v8_lvt[ibs])
-    end
-  end
-  let body_charge = -1
-  meas tran body_charge integ body_current from=$from_s to=$to_s
-  let body_charge_pct = 100 * body_charge / (hold_current * 100 * period)
-  echo "body_charge_pct = $&body_charge_pct"
-else
-  echo "body charge: not measured, the extracted pump has no schematic device names"
-end
 .endc
 .end

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def test_dark_cell_prints_no_handoff(tmp_path):
     copy = tmp_path / "project"
-    for folder in ("spice", "benches", "signoff"):
+    for folder in ("spice", "benches", "signoff", "tools", "build/gds"):
         shutil.copytree(ROOT / folder, copy / folder)
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/cases/coldstart_dark.patch")],
                    cwd=copy, check=True)

@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Pump testbench with a junction-current probe on every pump MOS of the netlist under test."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import stress  # noqa: E402
+
+DECK = ROOT / "benches/pump.sp"
+PUMP = "xdut.xpump."
+OTHER_BLOCKS = ["spice/ess_osc.sp", "spice/ess_det.sp", "spice/ess_handoff.sp"]
+
+# drawn widths of every pump switch, so that a device the probes miss is seen
+NMOS_WIDTH = 8 * 80.0
+PMOS_WIDTH = 8 * 48.0
+
+
+class BenchError(Exception):
+    pass
+
+
+# DEVICES
+def pump_devices(netlist_text):
+    """(probe, kind, width) of every MOS inside ess_pump."""
+    subcircuits, _ = stress.parse(netlist_text)
+    if "ess_pump" not in subcircuits:
+        raise BenchError("the netlist has no subcircuit ess_pump")
+    widths = {}
+    for cell in ("ess_pump", "ess_pump_stage"):
+        for line in subcircuits.get(cell, {"body": []})["body"]:
+            found = re.search(r"(?i)\sw\s*=\s*([0-9.eE+-]+)", line)
+            if found:
+                widths[line.split()[0].lower()] = float(found.group(1))
+    devices = []
+    for path, model, _ in stress.flatten(subcircuits, subcircuits["ess_pump"]["body"], PUMP):
+        kind = re.fullmatch(r"sky130_fd_pr__([np])fet_01v8_lvt", model)
+        if kind:
+            devices.append((f"@m.{path}.m{model}", kind.group(1), widths[path.rsplit(".", 1)[1]]))
+    for kind, want in (("n", NMOS_WIDTH), ("p", PMOS_WIDTH)):
+        total = sum(width for _, each, width in devices if each == kind)
+        if abs(total - want) > 1e-6 * want:
+            raise BenchError(f"the pump's {kind.upper()}MOS widths add up to {total:g} um, not {want:g} um")
+    return [probe for probe, _, _ in devices]
+
+
+# DECK
+def deck_lines(path):
+    """The testbench with its own includes made absolute."""
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        found = re.match(r"(?i)\.include\s+(\S+)", line)
+        if found:
+            line = f".include {(path.parent / found.group(1)).resolve()}"
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return lines
+
+
+def probe_deck(probes, environment):
+    lines = ["pump testbench with junction-current probes",
+             f".include {environment['SIGNOFF_HEADER']}",
+             f".include {environment['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / block}" for block in OTHER_BLOCKS]
+    lines += [f".param {name}={environment['SIGNOFF_' + name.upper()]}" for name in ("vdd", "vhold", "iload")]
+    body = deck_lines(DECK)
+    if ".control" not in [line.strip() for line in body]:
+        raise BenchError(f"{DECK} has no control section")
+    for line in body:
+        if line.strip() == ".endc":
+            lines += junction_charge(probes)
+        lines.append(line)
+        if line.strip() == ".control":
+            lines += [f"save {probe}[ibd] {probe}[ibs]" for probe in probes]
+    return "\n".join(lines + [".end", ""])
+
+
+def junction_charge(probes):
+    """MOS source and drain junctions over the delivery window of the testbench."""
+    lines = ["let body_current = 0 * time"]
+    lines += [f"let body_current = body_current + abs({probe}[ibd]) + abs({probe}[ibs])" for probe in probes]
+    lines += ["let body_charge = -1",
+              "meas tran body_charge integ body_current from=$from_s to=$to_s",
+              "let body_charge_pct = 100 * body_charge / (hold_current * 100 * period)",
+              'echo "body_charge_pct = $&body_charge_pct"']
+    return lines
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    netlist_text = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    try:
+        probes = pump_devices(netlist_text)
+    except (BenchError, stress.StressError, KeyError) as error:
+        print(f"pump_junctions: {error}", file=sys.stderr)
+        return 1
+    (folder / "junctions.sp").write_text(probe_deck(probes, environment))
+    done = subprocess.run(["ngspice", "-b", "junctions.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "junctions.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if line.startswith("Error")]
+    if done.returncode != 0 or errors:
+        print(f"pump_junctions: ngspice exited with {done.returncode}; {' '.join(errors[:2])}", file=sys.stderr)
+        return 1
+    figures = [line for line in done.stdout.splitlines() if re.match(r"\w+ = \S+$", line)]
+    if not any(line.startswith("body_charge_pct = ") for line in figures):
+        print("pump_junctions: no body_charge_pct in the ngspice output", file=sys.stderr)
+        return 1
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
