@@ -164,3 +164,25 @@ Threshold after recovery read the same at every corner
 The 500 ms recovery run took steps of 10 to 40 us across the final ramp, and the measure interpolated EN over one step. A
 pulse source that drives nothing now puts a breakpoint every microsecond from the start of the ramp. A zero pulse width
 did not work, because ngspice replaces it with its default.
+
+Inner pump nodes missing on the extracted netlist
+-------------------------------------------------
+
+The extracted pump names its inner nets xstage1_a where the schematic has xstage1.a, so the first run of the pump testbench
+on the drawn pump stopped with "no such vector". The testbench saves both names and uses the one that exists.
+
+Body-junction charge not reachable on the extracted pump
+--------------------------------------------------------
+
+The body-charge figure sums the drain and source junction currents of every pump MOS, which are device probes. Extraction
+gives each finger its own instance, numbered in extraction order (X0 to X191), and a plain deck cannot list them, so the
+figure had no value on the drawn pump. The pump testbench now runs through a short script that reads the netlist under
+test, probes every pump MOS in it, and refuses to print a figure unless the probed widths add up to the drawn 640 um of
+NMOS and 384 um of PMOS.
+
+Phase and branch coupling in the first drawn pump
+-------------------------------------------------
+
+With 3 um met2 phase lines under the capacitor arrays, PHI1 to PHI2 coupling was 816 fF, and 3 um met5 top-plate straps
+coupled the two branches by 201 fF. The phase lines are now 1 um wide (447 fF) and the straps 1.6 um, the met5 minimum
+(154 fF), which raised delivery at ss from 4.47 to 4.54 uA on the extracted pump.
