@@ -12,7 +12,7 @@ Rhold hsrc vh 100
 
 * DEVICE UNDER TEST
 Xdet vh det bor 0 ess_det
-Xho vh vin vsw det bor test en 0 ess_handoff
+Xho vh vin vsw vh det bor test en 0 ess_handoff
 
 * LOADS
 * Stand-in for the oscillator and pump: about 20 uA at 0.6 V and the VSW decoupling. The real

@@ -18,6 +18,7 @@ Rhold holdsrc vhold 100
 set num_threads=1
 save i(Vhold) v(vhold) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
 save v(xdut.out1) v(xdut.out2) v(xdut.out3)
+save v(xdut.vpump)
 foreach k 1 2 3 4
   save v(xdut.xpump.xstage{$k}.a) v(xdut.xpump.xstage{$k}.b)
   foreach side a b
@@ -57,6 +58,12 @@ set to_s = "$&t_end"
 let hold_current = -1
 meas tran hold_current avg i(Vhold) from=$from_s to=$to_s
 let iout_ua = hold_current * 1e6
+
+* DISCONNECT DROP
+let pump_over_hold = v(xdut.vpump) - v(vhold)
+let disconnect_drop = -1
+meas tran disconnect_drop avg pump_over_hold from=$from_s to=$to_s
+let drop_mv = disconnect_drop * 1e3
 
 * FORWARD BODY BIAS
 * Peak over the window of every MOS junction to its well (NMOS wells on the stage input, PMOS
@@ -113,6 +120,7 @@ let body_charge_pct = 100 * body_charge / (hold_current * 100 * period)
 
 echo "f_mhz = $&f_mhz"
 echo "iout_ua = $&iout_ua"
+echo "drop_mv = $&drop_mv"
 echo "fwd_mv = $&fwd_mv"
 echo "body_charge_pct = $&body_charge_pct"
 .endc

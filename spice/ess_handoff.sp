@@ -1,4 +1,4 @@
-.subckt ess_handoff VH VIN VSW DET BOR TEST EN VSS
+.subckt ess_handoff VH VIN VSW VPUMP DET BOR TEST EN VSS
 * BIAS
 XMref PB VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=10 L=20 AD=5 AS=5 PD=21 PS=21  ; about 2 nA at tt
 XPref PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 AD=1 AS=1 PD=5 PS=5
@@ -18,14 +18,16 @@ XNbi CLRB BOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 
 * LATCH
 * Q = NOR(QB, CLRB, CLRT) and QB = NOR(DET, Q). The Q side has a long three-high PMOS stack and
 * a capacitor to VSS, and QB a capacitor to VH, so the latch comes up clear on a rising hold.
+* DET gates the PMOS next to QB. Gated next to VH, it left QB1 floating while Q was low, and a
+* DET edge from a 4 V hold coupled QB1 to -2.7 V.
 XPq1 Q1 QB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XPq2 Q2 CLRB Q1 VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XPq3 Q CLRT Q2 VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XNq1 Q QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
 XNq2 Q CLRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
 XNq3 Q CLRT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
-XPqb1 QB1 DET VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
-XPqb2 QB Q QB1 VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPqb1 QB1 Q VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPqb2 QB DET QB1 VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
 XNqb1 QB DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XNqb2 QB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XCq Q VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
@@ -77,6 +79,50 @@ XNeb EB ED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=
 XPeo EN EB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 AD=2 AS=2 PD=9 PS=9  ; 1 pF load
 XNeo EN EB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
 
+* OUTPUT DISCONNECT
+* The pump reaches VH only through XPdis. Its gate DG is low while the latch is clear and VPUMP
+* has come up to VH, and follows VH once the latch sets, so the stopped pump never carries the hold.
+XPdis VH DG VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 AD=7.5 AS=7.5 PD=31 PS=31  ; W/L 30, 4 mV at 4.7 uA, ss 0 C
+
+* WELL SWITCH
+* NW follows the higher of VPUMP and VH, so neither junction of XPdis is forward-biased by more than a diode.
+XPwp NW VH VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPwh NW VPUMP VH NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XDnw VSS NW sky130_fd_pr__model__parasitic__diode_ps2dn area=170 perim=56
+
+* PUMP COMPARATOR
+* Common-gate pair of unit PMOS on two equal native sinks. Y rises once VPUMP is within about
+* 10 mV of VH, so a pump that only reaches a level below a hold kept up by other means is never
+* connected to it. Once connected, XPcs adds seven units and the trip falls to about 100 mV below
+* VH, which holds the disconnect on through the ripple of normal delivery.
+XPch X X VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XMch X VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 AD=0.5 AS=0.5 PD=3 PS=3   ; 0.2 nA at ss 0 C, 9 nA at ff 70 C
+XPcp1 Y X VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcs YS YB VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+XPcp2 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcp3 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcp4 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcp5 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcp6 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcp7 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XPcp8 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
+XMcp Y VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 AD=0.5 AS=0.5 PD=3 PS=3
+XPyi YB Y VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNyi YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XPyo YN YB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNyo YN YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+
+* DISCONNECT GATE
+* DG = NAND(QD, YN), with XPds across the pull-ups. XPds holds DG up whenever VPUMP is more than a
+* threshold below VH, even while the hold domain is still too low for the gates, and the native
+* device keeps DG at VSS while the hold domain has no supply.
+XPdl DG QD VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPdy DG YN VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XPds DG VPUMP VH VH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 AD=2 AS=2 PD=9 PS=9  ; beats the pull-down below by about 60 times
+XNdq DG QD DN VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNdy DN YN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XMdpd DG VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3
+
 * WIRE LOADS
 CwG G VSS 60f
 CwN N VSS 5f
@@ -84,4 +130,12 @@ CwM M VSS 3f
 CwWB WB VSS 10f
 CwQ Q VSS 3f
 CwEN EN VSS 10f
+CwDG DG VSS 10f
+CwNW NW VSS 10f
+CwX X VSS 2f
+CwY Y VSS 2f
+CwYS YS VSS 2f
+CwYB YB VSS 2f
+CwYN YN VSS 2f
+CwDN DN VSS 1f
 .ends ess_handoff
