@@ -89,6 +89,14 @@ def test_thick_oxide_ratings():
     assert label == "gd" and rating == 5.5 and share == pytest.approx(80.0)
 
 
+def test_thick_oxide_drain_rating():
+    device = [("xm", "sky130_fd_pr__nfet_g5v0d10v5", ["d", "g", "s", "b"])]
+    vectors = {"d": np.array([9.45]), "g": np.array([4.725]), "s": np.array([0.0]),
+               "b": np.array([0.0])}
+    share, _, label, _, rating = stress.worst(device, vectors)
+    assert label == "ds" and rating == 10.5 and share == pytest.approx(90.0)
+
+
 @pytest.mark.parametrize("first,second", [(1.0, 1.8), (1.8, 1.0)])
 def test_worst_in_both_orders(first, second):
     devices = [("xa", "sky130_fd_pr__cap_mim_m3_1", ["a", "0"]),

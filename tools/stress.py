@@ -14,7 +14,7 @@ import numpy as np
 # junctions to the body, judged only in reverse, because the pump relies on forward body bias
 LOW_VOLTAGE = 1.95
 THICK_GATE = 5.5
-THICK_DRAIN = 11.0
+THICK_DRAIN = 10.5
 MIM = 5.0
 WELL_DIODE = 11.0
 
