@@ -1,8 +1,8 @@
-esscoldstart terminal-pair stress at the highest cell voltage
+esscoldstart terminal-pair stress at the highest cell voltage, up to the settled stopped pump
 .include ../spice/esscoldstart.sp
 .include solar_cell.inc
 
-.param tprecharge=20u ttest=60u
+.param trelease=60u tconnect=0 nguard=500
 
 * CELL AND TOP
 Xcell vin 0 solar_cell tlight=1u tramp=10u
@@ -10,44 +10,85 @@ Xdut vin vhold test en 0 esscoldstart
 Cen en 0 1p
 
 * TEST at its lowest valid high level, 1.2 V, through 1 kohm with 100 ns edges
-Vtest testsrc 0 PWL(0 0 0.5u 0 0.6u 1.2 {ttest} 1.2 {ttest+0.1u} 0)
+Vtest testsrc 0 PWL(0 0 0.5u 0 0.6u 1.2 {trelease} 1.2 {trelease+0.1u} 0)
 Rtest testsrc test 1k
 
-* HOLD PRE-CHARGE
-* run 1 leaves the switch open: the pump lifts an empty hold on its own
-* run 2 charges the hold to 4.0 V through 1 kohm and lets go at tprecharge
-.param vpre=0 closed=0
-Vpre pre 0 PWL(0 0 10u {vpre})
-Spre vhold pre release 0 hold_switch
-Vrelease release 0 PWL(0 {closed} {tprecharge} {closed} {tprecharge+0.1u} 0)
+* HOLD SOURCE
+* The converter's stand-in: 4.0 V through 1 kohm, connected at tconnect and kept to the end.
+Vkeep keep 0 PWL(0 0 10u 4.0)
+Skeep vhold keep connect 0 hold_switch
+Vconnect connect 0 PULSE(0 1 {tconnect} 0.1u 0.1u 1 2)
 .model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
+
+* TIME-STEP GUARD
+* ngspice keeps one step limit for a whole analysis. The guard's breakpoints, 40 ns apart, hold
+* the step under 16 ns while the clocks run, and the stopped circuit is then stepped by up to 1 us.
+Vguard guard 0 PULSE(0 1 0 40n 40n 40n 160n {nguard})
+Rguard guard 0 1meg
 
 .control
 set num_threads=1
 set filetype=binary
 
-* RUN 1: EMPTY HOLD, TEST HIGH THROUGHOUT
-alterparam ttest=1
+* RUN 1: EMPTY HOLD LIFTED BY THE PUMP WITH TEST HIGH, RELEASED, THEN KEPT AT 4.0 V AFTER EN
+alterparam trelease=150u
+alterparam tconnect=170u
+alterparam nguard=1060
 reset
-tran 10n 120u uic
+tran 10n 6m 0 1u uic
 echo "latch at start, empty hold:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
-meas tran empty_vhold_end find v(vhold) at=119u
-linearize
+meas tran empty_vhold_release find v(vhold) at=149u
+meas tran empty_en_connect find v(en) at=169u
+meas tran empty_en_end find v(en) at=5.99m
+
+* settled: no pump node moves by more than 1 mV in the last 10 us
+let empty_settle_mv = 0
+foreach node xdut.vsw xdut.out1 xdut.out2 xdut.out3 xdut.vpump xdut.xpump.xstage1.a xdut.xpump.xstage1.b xdut.xpump.xstage2.a xdut.xpump.xstage2.b xdut.xpump.xstage3.a xdut.xpump.xstage3.b xdut.xpump.xstage4.a xdut.xpump.xstage4.b
+  let node_high = 1e3
+  let node_low = -1e3
+  meas tran node_high max v($node) from=5.99m to=6m
+  meas tran node_low min v($node) from=5.99m to=6m
+  let node_move = 1e3 * (node_high - node_low)
+  if node_move > empty_settle_mv
+    let empty_settle_mv = node_move
+  end
+end
+echo "empty_settle_mv = $&empty_settle_mv"
+if empty_settle_mv > 1
+  echo "run 1: the stopped pump has not settled"
+  quit 1
+end
 write stress_empty.raw
 destroy all
 
-* RUN 2: HOLD AT 4.0 V, TEST RELEASED AT 60 US
-alterparam ttest=60u
-alterparam vpre=4.0
-alterparam closed=1
+* RUN 2: HOLD KEPT AT 4.0 V FROM THE START, TEST RELEASED AT 60 US
+alterparam trelease=60u
+alterparam tconnect=0
+alterparam nguard=500
 reset
-tran 10n 100u uic
+tran 10n 6m 0 1u uic
 echo "latch at start, full hold:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 meas tran full_vhold_release find v(vhold) at=59u
-meas tran full_en_end find v(en) at=99u
-linearize
+meas tran full_en_end find v(en) at=5.99m
+
+let full_settle_mv = 0
+foreach node xdut.vsw xdut.out1 xdut.out2 xdut.out3 xdut.vpump xdut.xpump.xstage1.a xdut.xpump.xstage1.b xdut.xpump.xstage2.a xdut.xpump.xstage2.b xdut.xpump.xstage3.a xdut.xpump.xstage3.b xdut.xpump.xstage4.a xdut.xpump.xstage4.b
+  let node_high = 1e3
+  let node_low = -1e3
+  meas tran node_high max v($node) from=5.99m to=6m
+  meas tran node_low min v($node) from=5.99m to=6m
+  let node_move = 1e3 * (node_high - node_low)
+  if node_move > full_settle_mv
+    let full_settle_mv = node_move
+  end
+end
+echo "full_settle_mv = $&full_settle_mv"
+if full_settle_mv > 1
+  echo "run 2: the stopped pump has not settled"
+  quit 1
+end
 write stress_full.raw
 .endc
 .end
