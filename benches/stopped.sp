@@ -43,7 +43,7 @@ echo "latch at start, hand-off run:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 let en_rel = v(en) - 0.5 * v(vhold)
 let enable_s = -1
-meas tran enable_s when en_rel=0 rise=1
+meas tran enable_s when en_rel=0.01 rise=1
 meas tran handoff_vhold find v(vhold) at=enable_s
 if enable_s < 0 or enable_s > 55u
   echo "run 1: no hand-off before the converter takes over"

@@ -123,6 +123,14 @@ XNdq DG QD DN VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.8
 XNdy DN YN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XMdpd DG VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3
 
+* COLD-START PULL-DOWN
+* The native device alone loses DG to coupling from the rising VPUMP, so a start from an empty
+* hold saw DG near 0.5 V. Z follows VPUMP once VPUMP is a threshold above VH, before the hold
+* domain has a supply, and pulls DG to VSS. The leg draws from VPUMP, not from the hold.
+XPz Z VH VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
+XMz Z VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3
+XNdz DG Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+
 * WIRE LOADS
 CwG G VSS 60f
 CwN N VSS 5f
@@ -138,4 +146,5 @@ CwYS YS VSS 2f
 CwYB YB VSS 2f
 CwYN YN VSS 2f
 CwDN DN VSS 1f
+CwZ Z VSS 2f
 .ends ess_handoff
