@@ -82,7 +82,7 @@ XNeo EN EB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
 * OUTPUT DISCONNECT
 * The pump reaches VH only through XPdis. Its gate DG is low while the latch is clear and VPUMP
 * has come up to VH, and follows VH once the latch sets, so the stopped pump never carries the hold.
-XPdis VH DG VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 AD=7.5 AS=7.5 PD=31 PS=31  ; W/L 30, 4 mV at 4.7 uA, ss 0 C
+XPdis VH DG VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 AD=7.5 AS=7.5 PD=31 PS=31  ; W/L 30, 3.4 mV at 4.7 uA, ss 0 C
 
 * WELL SWITCH
 * NW follows the higher of VPUMP and VH, so neither junction of XPdis is forward-biased by more than a diode.
@@ -96,7 +96,7 @@ XDnw VSS NW sky130_fd_pr__model__parasitic__diode_ps2dn area=170 perim=56
 * connected to it. Once connected, XPcs adds seven units and the trip falls to about 100 mV below
 * VH, which holds the disconnect on through the ripple of normal delivery.
 XPch X X VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
-XMch X VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 AD=0.5 AS=0.5 PD=3 PS=3   ; 0.2 nA at ss 0 C, 9 nA at ff 70 C
+XMch X VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 AD=0.5 AS=0.5 PD=3 PS=3  ; 0.2 nA at ss 0 C, 9 nA at ff 70 C
 XPcp1 Y X VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
 XPcs YS YB VPUMP NW sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
 XPcp2 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
