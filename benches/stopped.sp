@@ -23,6 +23,7 @@ Vconnect connect 0 PULSE(0 1 60u 0.1u 0.1u 1 2)
 * TIME-STEP GUARD
 * ngspice keeps one step limit for a whole analysis. The guards' breakpoints, 40 ns apart, hold
 * the step under 16 ns while the clocks run, and the stopped circuit is then stepped by up to 1 us.
+* Run 1 checks that both phases stay below 0.1 V once the first guard has ended.
 Vguard guard 0 PULSE(0 1 0 40n 40n 40n 160n 500)
 Rguard guard 0 1meg
 Vguard2 guard2 0 PULSE(0 1 {traise} 40n 40n 40n 160n 1250)
@@ -47,6 +48,20 @@ meas tran enable_s when en_rel=0.01 rise=1
 meas tran handoff_vhold find v(vhold) at=enable_s
 if enable_s < 0 or enable_s > 55u
   echo "run 1: no hand-off before the converter takes over"
+  quit 1
+end
+
+* clocks stopped when the first guard ends
+let clock_peak = 10
+meas tran clock_peak max v(xdut.phi1) from=80u to=6m
+let stopped_clock_v = clock_peak
+meas tran clock_peak max v(xdut.phi2) from=80u to=6m
+if clock_peak > stopped_clock_v
+  let stopped_clock_v = clock_peak
+end
+echo "stopped_clock_v = $&stopped_clock_v"
+if stopped_clock_v > 0.1
+  echo "run 1: the clocks still run after the step guard"
   quit 1
 end
 

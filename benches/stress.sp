@@ -23,6 +23,7 @@ Vconnect connect 0 PULSE(0 1 {tconnect} 0.1u 0.1u 1 2)
 * TIME-STEP GUARD
 * ngspice keeps one step limit for a whole analysis. The guard's breakpoints, 40 ns apart, hold
 * the step under 16 ns while the clocks run, and the stopped circuit is then stepped by up to 1 us.
+* Each run checks that both phases stay below 0.1 V once the guard has ended.
 Vguard guard 0 PULSE(0 1 0 40n 40n 40n 160n {nguard})
 Rguard guard 0 1meg
 
@@ -41,6 +42,20 @@ print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 meas tran empty_vhold_release find v(vhold) at=149u
 meas tran empty_en_connect find v(en) at=169u
 meas tran empty_en_end find v(en) at=5.99m
+
+* clocks stopped when the guard ends
+let clock_peak = 10
+meas tran clock_peak max v(xdut.phi1) from=170u to=6m
+let empty_clock_v = clock_peak
+meas tran clock_peak max v(xdut.phi2) from=170u to=6m
+if clock_peak > empty_clock_v
+  let empty_clock_v = clock_peak
+end
+echo "empty_clock_v = $&empty_clock_v"
+if empty_clock_v > 0.1
+  echo "run 1: the clocks still run after the step guard"
+  quit 1
+end
 
 * settled: no pump node moves by more than 1 mV in the last 10 us
 let empty_settle_mv = 0
@@ -73,6 +88,21 @@ print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 meas tran full_vhold_release find v(vhold) at=59u
 meas tran full_en_end find v(en) at=5.99m
 
+* clocks stopped
+let clock_peak = 10
+meas tran clock_peak max v(xdut.phi1) from=80u to=6m
+let full_clock_v = clock_peak
+meas tran clock_peak max v(xdut.phi2) from=80u to=6m
+if clock_peak > full_clock_v
+  let full_clock_v = clock_peak
+end
+echo "full_clock_v = $&full_clock_v"
+if full_clock_v > 0.1
+  echo "run 2: the clocks still run after the step guard"
+  quit 1
+end
+
+* settled
 let full_settle_mv = 0
 foreach node xdut.vsw xdut.out1 xdut.out2 xdut.out3 xdut.vpump xdut.xpump.xstage1.a xdut.xpump.xstage1.b xdut.xpump.xstage2.a xdut.xpump.xstage2.b xdut.xpump.xstage3.a xdut.xpump.xstage3.b xdut.xpump.xstage4.a xdut.xpump.xstage4.b
   let node_high = 1e3

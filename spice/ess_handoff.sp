@@ -67,6 +67,11 @@ XNcl2 CL1 CL1 CL2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 AD=3 AS=3 PD=13 PS=13
 XNcl3 CL2 CL2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=2 AD=3 AS=3 PD=13 PS=13
 XNwf VH GC WB VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
 
+* VSW CLAMP
+* Once EN is up, VSW is held at VSS. Behind the open disconnect the stopped pump otherwise
+* returns its stage charge to VSW, which kept the clocks running for hundreds of microseconds.
+XNvc VSW EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
+
 * ENABLE DELAY AND DRIVER
 * The long PMOS charges ED slowly and the NMOS clears it at once, so EN rises late and falls early.
 XPei QD Q VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
@@ -107,6 +112,11 @@ XPcp6 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
 XPcp7 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
 XPcp8 Y X YS NW sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.5 AS=0.5 PD=3 PS=3
 XMcp Y VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=4 AD=0.5 AS=0.5 PD=3 PS=3
+* Y sits on a capacitor, because the units' well junctions otherwise coupled a hold pre-charge
+* into it and read as a pump at the hold. The set latch clears Y, so TEST raised soon after a
+* hand-off never finds it high.
+XCy Y VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+XNyr Y Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XPyi YB Y VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XNyi YB Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XPyo YN YB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
