@@ -2,7 +2,7 @@ esscoldstart stopped pump: hold kept at 4.0 V after a hand-off at the threshold,
 .include ../spice/esscoldstart.sp
 .include solar_cell.inc
 
-.param traise=1 tsettle=6m
+.param traise=1
 
 * CELL AND TOP
 Xcell vin 0 solar_cell tlight=1u tramp=10u
