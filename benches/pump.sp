@@ -82,7 +82,7 @@ foreach k 1 2 3 4
   end
   if $k = 4
     let stage_in = v(xdut.out3)
-    let stage_out = v(vhold)
+    let stage_out = v(xdut.vpump)
   end
   let junction_w = stage_in - stage_out
   let peak_w = -1
