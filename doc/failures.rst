@@ -86,8 +86,17 @@ Quiescent window disturbed by the switch well
 In the coldstart testbench at tt the VIN current averaged over the 20 us after EN read -34 nA: current flowed back into
 the cell. After hand-off the VIN switch's n-well is raised from VIN to about 0.9 V by a source follower from the hold, and
 its slow subthreshold tail couples through the switch's gate capacitance into G and from there through the gate driver into
-VIN. The EN delay is shorter than that tail, so the window does not yet see leakage alone. Not fixed yet: the figure is
-still printed and judged as it is.
+VIN. The EN delay is shorter than that tail, so the window does not see leakage alone. The specification's figure is
+still printed and judged as it is, and an own row (quiescent_late) reads the VIN current over the last 10 us of 200 us
+after EN, with a converter stand-in keeping the hold up, which is the leakage that stays.
+
+Converter stand-in shorted the hold at 70 C
+-------------------------------------------
+
+The coldstart testbench's converter stand-in is a diode with an emission coefficient of 0.05, so that it clamps with
+almost no drop. ngspice scales its saturation current with temperature by the exponent xti / n, and at 70 C the reverse
+current shorted the hold, so DET never rose. The card now has xti = 0 and a nearly zero band gap, which holds its
+saturation current constant.
 
 Pump counted as running at ss, 0 C after hand-off
 -------------------------------------------------
@@ -99,9 +108,69 @@ asks that the pump's open-circuit level (5 VSW) is below the hold and that the h
 Stopped pump overstresses its last stage
 ----------------------------------------
 
-In the stress testbench at tt, 0 C, VIN 0.8 V, hand-off from a 4.0 V hold reads 166 % of the rating: once VSW and the
-clocks stop, the lower stages discharge and stage 4's NMOS sees 3.24 V from gate to source. At ff, 0 C the same run stops
-with "Timestep too small" on the TEST receiver. Not fixed yet, and listed in signoff/pending.
+In the stress testbench at tt, 0 C, VIN 0.8 V, hand-off from a 4.0 V hold read 166 % of the rating: once VSW and the
+clocks stop, the lower stages discharge and stage 4's NMOS sees 3.24 V from gate to source. The pump now reaches the hold
+only through a g5v0d10v5 output disconnect in ess_handoff, which opens when the latch sets. The same run reads 85 % and the
+ratings corner (ff, 0 C, VIN 0.8 V) 89 %, settled, from both starts.
+
+Ratings run stopped on the TEST receiver
+----------------------------------------
+
+At ff, 0 C, VIN 0.8 V the stress run from an empty hold stopped with "Timestep too small", and ngspice named the TEST
+receiver (xhandoff.xt) only because the step collapsed there. A capacitor on that node moved the failure to an oscillator
+node at the same instant. The cause was the kit's ps2dn junction card, whose capacitance jumps from +73 fF to -25.8 pF
+above about 0.27 V of forward bias: the first full clock edges dragged the pump's third stage output to -0.29 V, which
+forward-biases its deep n-well to the substrate. With the disconnect every stage output stays at or above 0 V and the run
+completes. No solver option was changed. The card is still the kit's, so a run that forward-biases that junction again
+will stop rather than give a wrong figure.
+
+Latch node kicked below VSS
+---------------------------
+
+With DET gating the PMOS next to VH, QB1 floated while Q was low, and a DET edge from a 4 V hold coupled it to -2.7 V
+(121 % of a rating). DET now gates the PMOS next to QB.
+
+Disconnect closed onto a pump below the hold
+--------------------------------------------
+
+A gate control that only compared VPUMP with VH less one threshold closed the disconnect during a hold pre-charge near
+0.8 V (stage 4 at 3.19 V, 164 %), and connected a pump that reaches 3.6 V to a hold kept at 4.0 V (stage 3 at 1.90 V). A
+common-gate comparator of unit PMOS now lets the gate fall only once VPUMP is within about 10 mV of VH, and about 100 mV
+once connected, so delivery ripple does not toggle it. A first comparator with one device four units wide fell into
+another model bin, tripped at -2 to +25 mV instead of -45 mV and toggled the disconnect at ss, which cut delivery from
+4.73 to 3.98 uA.
+
+Disconnect gate lifted during a cold start
+------------------------------------------
+
+At ss, 0 C the rising VPUMP coupled the disconnect's gate up to about 0.5 V against a 36 pA native pull-down before the
+hold domain had a supply. A leg from VPUMP that follows it once it is a threshold above VH now pulls the gate down, and
+enable came 4.8 us earlier.
+
+Comparator output coupled high during a pre-charge
+--------------------------------------------------
+
+At tt, 0 C the well junctions of the comparator units carried a hold pre-charge ramp into its output, and the disconnect
+closed onto a pump 1.3 V below the hold. The output now sits on a small MIM and is cleared while the latch is set.
+
+Stopped pump kept the clocks running
+------------------------------------
+
+Behind the open disconnect the stopped pump returned its charge into VSW, so at ss the clocks kept running after hand-off
+and the coldstart testbench read handoff = 0 (VSW at 0.37 V). VSW is now clamped to VSS once EN is up, which costs about
+20 nA of quiescent current at ff, 70 C.
+
+Stopped pump settles slowly
+---------------------------
+
+At ff, 0 C the stopped pump takes about 5 ms to settle, by leakage. The stress and stopped-pump testbenches run until no
+pump node moves by more than 1 mV in 10 us and fail if it has not settled. Because ngspice keeps one step limit for a
+whole analysis, a source connected to nothing puts breakpoints on the fast part of the run.
+
+Measure failed at t = 0
+-----------------------
+
+`meas ... when en_rel=0` fails where the vector starts exactly at 0, so the new testbenches cross at 0.01.
 
 Schmitt outputs glitched high at a low hold
 -------------------------------------------
