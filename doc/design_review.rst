@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had the specification and the plan alone, worked
 concrete cases at the worst corner by hand from the kit's model cards, and reported only faults they could show. Nothing
 was simulated in the review. The first table holds the first review and the second the cases of a later reading of the
-same plan. Each fix is in the design or its benches, and no limit of the specification was eased.
+same plan. The third holds the review of the first cut, whose cases come from its simulations, and the fourth the reading
+of the stopped-pump change that followed. Each fix is in the design or its benches, and no limit of the specification was
+eased.
 
 First review
 ------------
@@ -134,3 +136,90 @@ Second reading
      - serious
      - The staircase leaves 1.5 V out, and the reference is a separate settled transistor run at a 1.5 V hold.
      - model_agreement (not built yet, listed in signoff/pending)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Stress testbench, tt, 0 C, VIN 0.8 V, TEST released with the hold at 4.0 V: once the switch opens, VSW and the lower
+       stages discharge while the pump's output stays on the hold, and stage 4's NMOS sees 3.24 V from gate to source
+       (166 %). The same holds whenever the converter keeps VHOLD above 1.95 V after hand-off.
+     - serious
+     - A g5v0d10v5 output disconnect in ess_handoff between VPUMP and VH, W/L 30, with a switched n-well, a gate that
+       falls only while the latch is clear and a comparator sees VPUMP at VH, a PMOS from VH that holds it off while
+       VPUMP is a threshold below VH, and a native pull-down for the cold start. VSW is clamped once EN is up.
+     - ratings (both starts, settled); stopped_ratings; retest_ratings; retest_disconnect_off; stopped_hold_current;
+       disconnect_drop; disconnect_startup_cost
+   * - RV-2
+     - ratings gave no value at its only corner (ff, 0 C, VIN 0.8 V): the stress run stopped with "Timestep too small",
+       reported on the TEST receiver.
+     - serious
+     - The cause was the kit's ps2dn card, which breaks above 0.27 V of forward bias, on a stage output dragged below
+       VSS. With the disconnect no stage output goes below VSS. No solver option was changed.
+     - ratings, which now gives a value from both starts
+   * - RV-3
+     - det_tap_recovery missed at ss, 0 C (296 mV): the 5 V PMOS tap chain passes about 0.3 pA a segment there.
+     - serious
+     - A chain of five pfet_01v8_lvt (0.8 V each at a 4 V hold), with two trim MIMs that bring the capacitive ratio to
+       the chain's, so the threshold does not depend on the ramp rate.
+     - det_tap_recovery and det_threshold_recovered at every corner; the threshold and mismatch rows
+   * - RV-4
+     - The quiescent window reads -27 nA at tt and ss, because the switch's well is still rising 20 us after EN and
+       returns charge to the cell.
+     - minor
+     - The specification's row is kept as it is. An own row reads the last 10 us of 200 us after EN, at 70 C and VIN 0.6
+       and 0.8 V, with a converter stand-in keeping the hold up.
+     - quiescent_late at every corner
+   * - RV-5
+     - No testbench restarted the VIN side after a brown-out: the detector testbench loads VSW with a resistor.
+     - minor
+     - A whole-circuit run with 1 uA of load and no converter: the hold falls to the BOR level, EN falls, the pump starts
+       again and EN rises a second time.
+     - brownout_restart at every corner
+   * - RV-6
+     - The README's results mixed runs.
+     - minor
+     - Every figure in the results table comes from the one run that the table names.
+     - README
+
+Review of the stopped-pump change
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - The stopped pump carries the hold after hand-off (RV-1).
+     - serious
+     - The output disconnect, opened by the latch.
+     - ratings from both starts, settled; stopped_ratings
+   * - DR-13
+     - ff, 0 C, TEST high, hold pre-charged to 4.0 V with the cell dark: a disconnect that is on whenever the latch is
+       clear puts 4.0 V on stage 4's PMOS. The same happens when TEST is raised after a hand-off while the converter
+       keeps 4 V.
+     - serious
+     - The PMOS from VH to the disconnect's gate, with its gate on VPUMP, and the comparator keep the disconnect off
+       until VPUMP has reached VH. The state left to the user (TEST high, hold pumped above 1.95 V, cell going dark) is a
+       condition of use in the pin table.
+     - ratings from the pre-charged start; retest_ratings; retest_disconnect_off
+   * - DR-14
+     - ss, 0 C: a disconnect of W/L 10 needs VPUMP near 1.4 V before it conducts the pump's current, which adds 31 % to
+       the start-up time.
+     - minor
+     - W/L 30, and the start-up cost measured as a share of the whole cold start.
+     - disconnect_startup_cost at ss; disconnect_drop at every corner
