@@ -26,7 +26,7 @@ class BenchError(Exception):
 
 # DEVICES
 def pump_devices(netlist_text):
-    """(probe, kind, width) of every MOS inside ess_pump."""
+    """Junction probe of every MOS inside ess_pump, once the widths add up to the drawn switches."""
     subcircuits, _ = stress.parse(netlist_text)
     if "ess_pump" not in subcircuits:
         raise BenchError("the netlist has no subcircuit ess_pump")
