@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Hold-node model testbench: block runs at this corner, the model fed by them, and the transistors it answers to."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+from model import measure  # noqa: E402
+from model.hold_model import Curve, HoldModel, ModelError  # noqa: E402
+import stress  # noqa: E402
+
+BENCHES = ROOT / "benches"
+LIGHT_S = 1e-6               # the cell model lights at 1 us in every deck
+REFERENCE_V = 1.5
+HOLD_UNITS = 10              # 100 x 100 um MIM units on the hold
+HOLD_WIRE_PF = 0.2           # CwVHOLD in the top
+DET_RAMP_V_PER_S = 2.0 / 1e-3
+EN_LEVEL_V = 0.7             # as the detector testbench reads EN
+MIN_PERIODS = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+def deck_text(path, environment, params):
+    """A testbench with the sign-off header and netlist, its includes absolute and its .param lines set."""
+    lines = [path.read_text().splitlines()[0],
+             f".include {environment['SIGNOFF_HEADER']}",
+             f".include {environment['SIGNOFF_NETLIST']}"]
+    body = path.read_text().splitlines()[1:]
+    declared = set()
+    for line in body:
+        found = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if found:
+            declared.add(found.group(1).lower())
+    lines += [f".param {name}={value}" for name, value in params.items() if name not in declared]
+    for line in body:
+        include = re.match(r"(?i)\.include\s+(\S+)", line)
+        param = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+        if include:
+            line = f".include {(path.parent / include.group(1)).resolve()}"
+        elif param and param.group(1).lower() in params:
+            line = f".param {param.group(1)}={params[param.group(1).lower()]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, raw=None):
+    """Runs one deck in the run folder; returns ngspice's output, or raises on any error."""
+    (folder / f"{name}.sp").write_text(text)
+    if raw:
+        (folder / raw).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(?i)\s*error", line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}; {' '.join(errors[:2])}")
+    if raw and not (folder / raw).is_file():
+        raise BenchError(f"{name}: ngspice wrote no {raw}")
+    return done.stdout
+
+
+def load_raw(path):
+    if not Path(path).is_file():
+        raise BenchError(f"no waveform file {path}")
+    return stress.read_raw(path)
+
+
+# BLOCK RUNS
+def detector(folder, environment, params):
+    simulate(folder, "detector", deck_text(BENCHES / "model_detector.sp", environment, params), "detector.raw")
+    return read_detector(folder / "detector.raw")
+
+
+def read_detector(path):
+    """Trips, hold-rail current with the latch clear and set, and the hold capacitance."""
+    vectors = load_raw(path)
+    time = measure.vector(vectors, "time")
+    hold = measure.vector(vectors, "v(vh)")
+    enable = measure.vector(vectors, "v(en)")
+    det = measure.vector(vectors, "v(det)")
+    current = -measure.vector(vectors, "i(vhold)")
+    top = 1e-3
+
+    rises = measure.crossings(time, enable, EN_LEVEL_V, rising=True)
+    rises = rises[rises < top]
+    falls = measure.crossings(time, enable, 0.5, rising=False)
+    falls = falls[falls > top]
+    det_falls = measure.crossings(time, det, EN_LEVEL_V, rising=False)
+    det_falls = det_falls[det_falls > top]
+    if len(rises) == 0 or len(falls) == 0 or len(det_falls) == 0:
+        raise BenchError("detector: EN did not rise on the way up and fall on the way down")
+    t_rise, t_fall = rises[0], falls[0]
+    vth = measure.value_at(time, hold, t_rise)
+    bor = measure.value_at(time, hold, t_fall)
+    vth_fall = measure.value_at(time, hold, det_falls[0])
+
+    fast = 2.1e-3
+    passes = measure.crossings(time, hold, vth, rising=True)
+    ends = measure.crossings(time, measure.vector(vectors, "v(en)") - 0.5 * hold, 0.01, rising=True)
+    passes, ends = passes[passes > fast], ends[ends > fast]
+    if len(passes) == 0 or len(ends) == 0:
+        raise BenchError("detector: EN did not rise again on the fast ramp")
+    en_delay = ends[0] - passes[0]
+
+    edges = np.arange(0.0, 2.05, 0.1)
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    going_up = (time > 20e-6) & (time < t_rise)
+    going_down = (time > top) & (time < t_fall)
+    clear = measure.binned(hold[going_up], current[going_up], edges)
+    held = measure.binned(hold[going_down], current[going_down], edges)
+    # only bins that the ramp crossed whole, since the trips draw a spike of current; the rest
+    # take the nearest whole bin's value, so that both curves share their levels
+    clear[edges[1:] > vth] = np.nan
+    held[edges[:-1] < bor] = np.nan
+    both = np.isfinite(clear) & np.isfinite(held)
+    clear = np.interp(centres, centres[np.isfinite(clear)], clear[np.isfinite(clear)])
+    held = np.interp(centres, centres[np.isfinite(held)], held[np.isfinite(held)])
+    if np.count_nonzero(both) < 2:
+        raise BenchError("detector: too few hold levels seen with the latch both clear and set")
+
+    unit = -measure.vector(vectors, "i(vunit)")
+    inside = (time > 0.1e-3) & (time < 0.9e-3)
+    c_unit = float(np.mean(unit[inside])) / DET_RAMP_V_PER_S
+    return {"v_hold": centres.tolist(), "i_clear_na": (clear * 1e9).tolist(), "i_set_na": (held * 1e9).tolist(),
+            "vth_rise_v": vth, "vth_fall_v": vth_fall, "bor_v": bor, "en_delay_us": en_delay * 1e6,
+            "c_hold_pf": HOLD_UNITS * c_unit * 1e12 + HOLD_WIRE_PF}
+
+
+def staircase(folder, environment, params, vdd):
+    simulate(folder, "staircase", deck_text(BENCHES / "model_pump.sp", environment, params), "staircase.raw")
+    return read_staircase(folder / "staircase.raw", vdd)
+
+
+def read_staircase(path, vdd):
+    """Net hold current at each level over whole clock periods, and the pump's start-up delay."""
+    vectors = load_raw(path)
+    time = measure.vector(vectors, "time")
+    source = measure.vector(vectors, "v(holdsrc)")
+    current = measure.vector(vectors, "i(vhold)")
+    clock = measure.vector(vectors, "v(xdut.phi1)")
+    levels = measure.plateaus(time, source, 20e-6)
+    if len(levels) < 3 or abs(levels[0][2] - 0.3) > 1e-3:
+        raise BenchError(f"staircase: {len(levels)} hold levels found, or the first is not 0.3 V")
+
+    points, periods = [], []
+    for k, (start, end, level) in enumerate(levels):
+        begin = end - 25e-6 if k == 0 else start + 12e-6
+        mean, period = measure.mean_over_periods(time, current, clock, begin, end, MIN_PERIODS)
+        points.append((level, mean * 1e6))
+        periods.append(period)
+        half = 0.5 * (begin + end)
+        early, _ = measure.mean_over_periods(time, current, clock, begin, half, MIN_PERIODS // 2)
+        late, _ = measure.mean_over_periods(time, current, clock, half, end, MIN_PERIODS // 2)
+        print(f"staircase {level:.2f} V: {mean * 1e6:.3f} uA, halves {early * 1e6:.3f} and {late * 1e6:.3f}",
+              file=sys.stderr)
+
+    # hold capacitance seen by the pump at each step: the charge that the step took beyond the
+    # settled currents, which holds the pump's own stored charge once its output follows the hold
+    step_v, step_pf = [], []
+    for (_, end, low), (start, stop, high), (_, i_low), (_, i_high) in zip(levels, levels[1:], points, points[1:]):
+        expected = 0.5 * (i_low + i_high) * 1e-6 * (start - end) + i_high * 1e-6 * (stop - start)
+        taken = expected - measure.integral(time, current, end, stop)
+        step_v.append(0.5 * (low + high))
+        step_pf.append(taken / (high - low) * 1e12)
+
+    first_end = levels[0][1]
+    delay = measure.equivalent_delay(time, current, 0.5e-6, first_end, points[0][1] * 1e-6) - LIGHT_S
+    starts = measure.crossings(time, clock, 0.5 * vdd, rising=True)
+    starts = starts[starts > LIGHT_S]
+    if len(starts) == 0:
+        raise BenchError("staircase: the clocks never ran")
+    return {"v_hold": [p[0] for p in points], "i_ua": [p[1] for p in points], "c_v": step_v, "c_pf": step_pf,
+            "delay_us": delay * 1e6, "osc_start_us": (starts[0] - LIGHT_S) * 1e6,
+            "period_us": float(np.median(periods)) * 1e6}
+
+
+def coldstart(folder, environment, params, tstop_us):
+    run_params = dict(params, tstop=f"{tstop_us:.1f}u")
+    simulate(folder, "coldstart", deck_text(BENCHES / "model_coldstart.sp", environment, run_params),
+             "coldstart.raw")
+    vectors = load_raw(folder / "coldstart.raw")
+    time = measure.vector(vectors, "time")
+    enable = measure.vector(vectors, "v(en)") - 0.5 * measure.vector(vectors, "v(vhold)")
+    rises = measure.crossings(time, enable, 0.01, rising=True)
+    if len(rises) == 0:
+        return None
+    return (rises[0] - LIGHT_S) * 1e6
+
+
+def reference(folder, environment, params):
+    text = deck_text(BENCHES / "pump.sp", environment, dict(params, vhold=REFERENCE_V))
+    output = simulate(folder, "reference", text)
+    found = re.findall(r"^iout_ua = (\S+)$", output, flags=re.M)
+    if len(found) != 1:
+        raise BenchError("reference: the pump testbench printed no single iout_ua")
+    return float(found[0])
+
+
+# MAIN
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    params = {"vdd": environment["SIGNOFF_VDD"], "vhold": environment["SIGNOFF_VHOLD"],
+              "iload": environment["SIGNOFF_ILOAD"]}
+    record = {"corner": environment.get("SIGNOFF_CORNER", ""), "vin_v": vdd,
+              "temp_c": float(environment["SIGNOFF_TEMP"]), "iload_ua": float(params["iload"]) * 1e6}
+    try:
+        record["detector"] = detector(folder, environment, params)
+        record["c_hold_pf"] = record["detector"].pop("c_hold_pf")
+        pump = staircase(folder, environment, params, vdd)
+        for key in ("delay_us", "osc_start_us", "period_us"):
+            record[key] = pump.pop(key)
+        record["pump"] = pump
+        (folder / "model.json").write_text(json.dumps(record, indent=1))
+        model = HoldModel.from_json(folder / "model.json")
+
+        startup = model.startup()
+        predicted = {"droop_mv_per_us": model.droop_rate(), "bridge_us": model.bridge_time(),
+                     "ripple_mv": model.ripple()}
+        if startup is None:
+            print(f"model: the hold stalls at {model.stall_level():.3f} V, short of the {model.vth:.3f} V threshold, "
+                  "so there is no start-up time; the cold start on transistors is not run", file=sys.stderr)
+        else:
+            predicted["startup_us"] = startup
+            enable = coldstart(folder, environment, params, min(1.5 * startup + 30.0, 800.0))
+            if enable is None:
+                print("model: no enable in the cold start on transistors", file=sys.stderr)
+            else:
+                record["coldstart"] = {"enable_us": enable, "err_pct": 100.0 * (startup - enable) / enable}
+
+        current = reference(folder, environment, params)
+        record["reference"] = {"v_hold": REFERENCE_V, "i_ua": current}
+        predicted["i_model_ua"] = float(model.pump_net(REFERENCE_V))
+        predicted["agree_pct"] = model.agreement(REFERENCE_V, current)
+        record["model"] = predicted
+    except (BenchError, ModelError, measure.MeasureError, stress.StressError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+
+    figures = {"c_hold_pf": record["c_hold_pf"], "vth_v": record["detector"]["vth_rise_v"],
+               "bor_v": record["detector"]["bor_v"], "delay_us": record["delay_us"],
+               "osc_start_us": record["osc_start_us"], "f_mhz": 1.0 / record["period_us"],
+               "i_reference_ua": current}
+    figures.update(predicted)
+    if "coldstart" in record:
+        figures["coldstart_us"] = record["coldstart"]["enable_us"]
+        figures["coldstart_err_pct"] = abs(record["coldstart"]["err_pct"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
