@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the model testbench's runs at each corner."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT))
+import datasheet  # noqa: E402
+import stress  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+SIZE_IN = (6.4, 4.0)
+DPI = 100
+LOADS_UA = np.geomspace(0.5, 20.0, 60)
+BENCH = "model"
+
+
+class PlotError(Exception):
+    pass
+
+
+# INPUTS
+def model_folder(run):
+    """The model testbench's folder in a configuration's run folder or in the folder above it."""
+    for candidate in (run / "spec" / BENCH, run / "esscoldstart" / "spec" / BENCH):
+        if candidate.is_dir():
+            return candidate
+    raise PlotError(f"{run}: no spec/{BENCH} or esscoldstart/spec/{BENCH} folder, so the model testbench has not run")
+
+
+def hold_model():
+    """The model class and the error it raises on curves it cannot use."""
+    try:
+        from model import hold_model as module
+    except ImportError as error:
+        raise PlotError(f"cannot import the hold model: {error}") from None
+    return module.HoldModel, getattr(module, "ModelError", ValueError)
+
+
+class Corner:
+    def __init__(self, folder, name, model_class, model_error):
+        self.folder = folder / name
+        self.name = name
+        path = self.folder / "model.json"
+        if not path.is_file():
+            raise PlotError(f"{path}: no such file")
+        try:
+            self.data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise PlotError(f"{path}: {error}") from None
+        try:
+            self.model = model_class.from_json(path)
+        except (KeyError, ValueError, TypeError, model_error) as error:
+            raise PlotError(f"{path}: the hold model cannot read it ({error!r})") from None
+        self.path = path
+
+    def field(self, *keys):
+        value = self.data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise PlotError(f"{self.path}: no {'.'.join(keys)}")
+            value = value[key]
+        return value
+
+    def vectors(self, raw, names):
+        path = self.folder / raw
+        if not path.is_file():
+            raise PlotError(f"{path}: no such file")
+        try:
+            vectors = stress.read_raw(path)
+        except stress.StressError as error:
+            raise PlotError(str(error)) from None
+        missing = [name for name in names if name not in vectors]
+        if missing:
+            raise PlotError(f"{path}: no vector {', '.join(missing)}")
+        return vectors
+
+
+def first_rise(time, signal, level, after=None):
+    """Time of the first upward crossing of a level, interpolated between points."""
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    above = signal[start:] >= level
+    hits = np.nonzero(above[1:] & ~above[:-1])[0]
+    if len(hits) == 0:
+        return None
+    k = start + hits[0]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
+def new_figure(columns=1):
+    figure, axes = plt.subplots(1, columns, figsize=SIZE_IN, dpi=DPI)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+# PUMP CURVE
+def pump_curve(corners, path):
+    figure, axes = new_figure()
+    for corner in corners:
+        colour = COLOURS[corner.name]
+        volts = np.asarray(corner.field("pump", "v_hold"), dtype=float)
+        current = np.asarray(corner.field("pump", "i_ua"), dtype=float)
+        grid = np.linspace(volts.min(), volts.max(), 200)
+        axes.plot(grid, corner.model.pump_current(grid), "-", color=colour)
+        axes.plot(volts, current, "o", color=colour, markersize=4)
+        axes.plot(corner.field("reference", "v_hold"), corner.field("reference", "i_ua"), "*", color=colour,
+                  markersize=12, markeredgecolor="black", markeredgewidth=0.6)
+    load = corners[0].field("iload_ua")
+    axes.axhline(load, color="black", linestyle="--", linewidth=1)
+    handles = [Line2D([], [], color=COLOURS[c.name], label=c.name) for c in corners]
+    handles += [Line2D([], [], color="grey", marker="o", linestyle="", markersize=4, label="transistors, staircase"),
+                Line2D([], [], color="grey", label="model"),
+                Line2D([], [], color="grey", marker="*", linestyle="", markersize=10, markeredgecolor="black",
+                       label="transistors, settled at 1.5 V"),
+                Line2D([], [], color="black", linestyle="--", label=f"{load:g} uA load")]
+    axes.legend(handles=handles, fontsize=8)
+    axes.set_xlabel("hold voltage (V)")
+    axes.set_ylabel("net current into the hold (uA)")
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+# COLD START
+def coldstart(corner, path):
+    vectors = corner.vectors("coldstart.raw", ["time", "vin", "vhold", "xdut.vsw", "en"])
+    time = vectors["time"] * 1e6
+    light = first_rise(time, vectors["vin"], 0.5 * float(np.max(vectors["vin"])))
+    if light is None:
+        raise PlotError(f"{corner.folder / 'coldstart.raw'}: VIN never comes up")
+    enable = first_rise(time, vectors["en"] - 0.5 * vectors["vhold"], 0.0, after=light)
+    if enable is None:
+        raise PlotError(f"{corner.folder / 'coldstart.raw'}: EN never rises")
+    startup = corner.model.startup()
+    if startup is None:
+        raise PlotError(f"{corner.path}: the model's hold never reaches the threshold")
+
+    figure, axes = new_figure()
+    axes.plot(time, vectors["vhold"], color="tab:blue", label="VHOLD")
+    axes.plot(time, vectors["xdut.vsw"], color="tab:orange", linewidth=0.8, label="VSW")
+    axes.plot(time, vectors["en"], color="tab:red", label="EN")
+    model_time = np.linspace(0.0, startup, 400)
+    axes.plot(model_time + light, corner.model.charge(model_time), color="black", linestyle="--",
+              label=f"model, enable at {startup:.1f} us")
+    axes.axvline(enable, color="tab:red", linestyle=":", linewidth=1)
+    axes.annotate(f"EN at {enable - light:.1f} us", (enable, 0.04), xytext=(-4, 0), textcoords="offset points",
+                  ha="right", fontsize=8, color="tab:red", xycoords=("data", "axes fraction"))
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+# DETECTOR
+def detector(corner, path):
+    vectors = corner.vectors("detector.raw", ["time", "vh", "det", "bor", "en"])
+    hold = vectors["vh"]
+    top = int(np.argmax(hold))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, sharex=True)
+    traces = ((upper, "det", "tab:purple", "DET"), (lower, "en", "tab:red", "EN"), (lower, "bor", "tab:grey", "BOR"))
+    for axes, name, colour, label in traces:
+        axes.plot(hold[:top + 1], vectors[name][:top + 1], color=colour, label=f"{label}, hold rising")
+        axes.plot(hold[top:], vectors[name][top:], color=colour, linestyle="--", label=f"{label}, hold falling")
+    marks = (("vth_rise_v", "rising trip", upper, 1), ("vth_fall_v", "falling trip", upper, -1),
+             ("bor_v", "EN cleared", lower, -1))
+    for key, words, axes, side in marks:
+        level = corner.field("detector", key)
+        upper.axvline(level, color="black", linestyle=":", linewidth=0.8)
+        lower.axvline(level, color="black", linestyle=":", linewidth=0.8)
+        axes.annotate(f"{words}\n{level:.3f} V", (level, 0.5), xytext=(3 * side, 0), textcoords="offset points",
+                      ha="left" if side > 0 else "right", va="center", fontsize=7,
+                      xycoords=("data", "axes fraction"))
+    for axes in (upper, lower):
+        axes.set_ylabel("voltage (V)")
+        axes.legend(fontsize=7, loc="upper left")
+        axes.grid(alpha=0.3)
+    lower.set_xlabel("hold voltage (V)")
+    save(figure, path)
+
+
+# DROOP AFTER ENABLE
+def droop(corners, path):
+    figure, (left, right) = new_figure(2)
+    for corner in corners:
+        rates = [corner.model.droop_rate(load) for load in LOADS_UA]
+        bridges = [corner.model.bridge_time(load) for load in LOADS_UA]
+        left.loglog(LOADS_UA, rates, color=COLOURS[corner.name], label=corner.name)
+        right.loglog(LOADS_UA, bridges, color=COLOURS[corner.name], label=corner.name)
+    left.set_ylabel("droop right after EN (mV/us)")
+    right.set_ylabel("EN to BOR clear (us)")
+    for axes in (left, right):
+        axes.set_xlabel("load (uA)")
+        axes.grid(alpha=0.3, which="both")
+        axes.legend(fontsize=8)
+    save(figure, path)
+
+
+# CAPTIONS
+CAPTIONS = {
+    "pump_curve": "Net pump current into the hold against the hold voltage at tt, ss and ff. The points are the "
+                  "transistor staircase, the lines the model's curve, the stars the settled transistor runs at a "
+                  "1.5 V hold that model_agreement compares with, and the dashed line the {load:g} uA load.",
+    "coldstart_tt": "Full cold start on transistors at tt from the dark with an empty hold, VIN {vin:g} V and a "
+                    "{load:g} uA load. The dashed line is the model's hold voltage up to its enable time, and the "
+                    "dotted line marks EN on transistors.",
+    "detector_tt": "DET, EN and BOR against the hold at tt as the hold is ramped from 0 to 2.0 V and back to 0.5 V. "
+                   "The dotted lines mark the rising and falling trips of DET and the level where BOR clears EN.",
+    "droop": "Hold droop right after EN (left) and the time from EN until BOR clears the latch (right) against the "
+             "load, with no converter, from the model at each corner.",
+}
+ALT = {"pump_curve": "pump curve", "coldstart_tt": "cold start at tt", "detector_tt": "detector at tt",
+       "droop": "droop and bridge time"}
+
+
+def caption(name, run, corner):
+    text = CAPTIONS[name].format(vin=corner.field("vin_v"), load=corner.field("iload_ua"))
+    return f"![{ALT[name]}]({name}.png)\n\n*{text} From the model testbench ({datasheet.run_words(run)}).*\n"
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff",
+                        help="a run folder of signoff/esscoldstart.toml, or the folder that holds it")
+    parser.add_argument("--only", action="append", choices=sorted(CAPTIONS), help="just this plot")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNGs")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"),
+                        help="datasheet whose captions name the run")
+    arguments = parser.parse_args(argv)
+    names = arguments.only or list(CAPTIONS)
+    try:
+        run = Path(arguments.run)
+        if not run.is_dir():
+            raise PlotError(f"{run}: no such run folder")
+        folder = model_folder(run)
+        described = datasheet.describe_run(folder.parents[1])
+        model_class, model_error = hold_model()
+        needed = CORNERS if {"pump_curve", "droop"} & set(names) else ("tt",)
+        corners = [Corner(folder, name, model_class, model_error) for name in needed]
+        out = Path(arguments.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            path = out / f"{name}.png"
+            try:
+                if name == "pump_curve":
+                    pump_curve(corners, path)
+                elif name == "coldstart_tt":
+                    coldstart(corners[0], path)
+                elif name == "detector_tt":
+                    detector(corners[0], path)
+                else:
+                    droop(corners, path)
+            except model_error as error:
+                raise PlotError(f"{name}: the hold model failed: {error}") from None
+            datasheet.replace_between(Path(arguments.doc), f"figure {name}", caption(name, described, corners[0]))
+            print(f"plots: {path}")
+    except (PlotError, datasheet.DatasheetError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
