@@ -2,7 +2,8 @@ CONFIG := signoff/esscoldstart.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid layout layout-png run coldstart crossings test pytest signoff pending clean
+.PHONY: setup gmid layout layout-png run coldstart crossings datasheet plots coldstart-plot test pytest signoff \
+	pending clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -42,6 +43,20 @@ CROSSINGS := ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ss_low_rc,ff_high_r
 crossings: setup layout
 	signoff sim crossings/crossings.toml oscillator pump detector coldstart --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# DATASHEET
+# Tables and plots come from the sign-off run in build/signoff; CI does not make them.
+datasheet: setup
+	python3 tools/datasheet.py build/signoff
+	python3 tools/plots.py build/signoff
+
+plots: setup
+	python3 tools/plots.py build/signoff
+
+# The model testbench alone at tt, in its own folder so that the sign-off run is kept.
+coldstart-plot: setup layout
+	signoff sim -j 1 $(CONFIG) model --corner tt --out build/plots/model
+	python3 tools/plots.py build/plots/model --only coldstart_tt
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
