@@ -234,7 +234,7 @@ def main():
                   "so there is no start-up time; the cold start on transistors is not run", file=sys.stderr)
         else:
             predicted["startup_us"] = startup
-            enable = coldstart(folder, environment, params, min(1.5 * startup + 30.0, 800.0))
+            enable = coldstart(folder, environment, params, min(1.25 * startup + 20.0, 800.0))
             if enable is None:
                 print("model: no enable in the cold start on transistors", file=sys.stderr)
             else:

@@ -255,3 +255,16 @@ Phase and branch coupling in the first drawn pump
 With 3 um met2 phase lines under the capacitor arrays, PHI1 to PHI2 coupling was 816 fF, and 3 um met5 top-plate straps
 coupled the two branches by 201 fF. The phase lines are now 1 um wide (447 fF) and the straps 1.6 um, the met5 minimum
 (154 fF), which raised delivery at ss from 4.47 to 4.54 uA on the extracted pump.
+
+Model start-up 11 % short of the whole circuit at tt
+----------------------------------------------------
+
+The first cut of the hold-node model charged the hold capacitance alone with the staircase's settled pump current and
+took the threshold from the slow detector ramp. It gave 45.3 us at tt against 51.0 us for the whole circuit on
+transistors (`signoff sim signoff/esscoldstart.toml model --corner tt` on ff12e82 before the fix). Both halves of the
+trajectory were compared. Up to 1.0 V, where the output disconnect holds VPUMP at its conduction floor, the two agreed
+within 0.6 us. Above it the pump's internal nodes follow the hold, and their stored charge adds about 50 pF to the
+200 pF that the pump charges. EN also rises about 2 us after the trip at the slope of a cold start. The model now takes
+the capacitance at each level from the charge that each staircase step takes beyond the settled currents, and the EN
+delay from a fast ramp in the detector run. It then read 51.0 us against 51.0 us at tt, 109.8 against 113.4 us at ss and
+39.9 against 39.7 us at ff (the same command at tt, ss and ff after the fix).

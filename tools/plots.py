@@ -25,6 +25,8 @@ SIZE_IN = (6.4, 4.0)
 DPI = 100
 LOADS_UA = np.geomspace(0.5, 20.0, 60)
 BENCH = "model"
+LIGHT_US = 1.0           # every deck lights the cell at 1 us
+SLOW_RAMPS_S = 2e-3      # the detector deck's slow ramps end at 2 ms
 
 
 class PlotError(Exception):
@@ -118,7 +120,7 @@ def pump_curve(corners, path):
         volts = np.asarray(corner.field("pump", "v_hold"), dtype=float)
         current = np.asarray(corner.field("pump", "i_ua"), dtype=float)
         grid = np.linspace(volts.min(), volts.max(), 200)
-        axes.plot(grid, corner.model.pump_current(grid), "-", color=colour)
+        axes.plot(grid, corner.model.pump_net(grid), "-", color=colour)
         axes.plot(volts, current, "o", color=colour, markersize=4)
         axes.plot(corner.field("reference", "v_hold"), corner.field("reference", "i_ua"), "*", color=colour,
                   markersize=12, markeredgecolor="black", markeredgewidth=0.6)
@@ -141,8 +143,8 @@ def pump_curve(corners, path):
 def coldstart(corner, path):
     vectors = corner.vectors("coldstart.raw", ["time", "vin", "vhold", "xdut.vsw", "en"])
     time = vectors["time"] * 1e6
-    light = first_rise(time, vectors["vin"], 0.5 * float(np.max(vectors["vin"])))
-    if light is None:
+    light = LIGHT_US
+    if first_rise(time, vectors["vin"], 0.5 * float(np.max(vectors["vin"]))) is None:
         raise PlotError(f"{corner.folder / 'coldstart.raw'}: VIN never comes up")
     enable = first_rise(time, vectors["en"] - 0.5 * vectors["vhold"], 0.0, after=light)
     if enable is None:
@@ -161,6 +163,7 @@ def coldstart(corner, path):
     axes.axvline(enable, color="tab:red", linestyle=":", linewidth=1)
     axes.annotate(f"EN at {enable - light:.1f} us", (enable, 0.04), xytext=(-4, 0), textcoords="offset points",
                   ha="right", fontsize=8, color="tab:red", xycoords=("data", "axes fraction"))
+    axes.set_xlim(0.0, min(float(time[-1]), enable + 20.0))
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     axes.legend(fontsize=8, loc="upper left")
@@ -171,6 +174,9 @@ def coldstart(corner, path):
 # DETECTOR
 def detector(corner, path):
     vectors = corner.vectors("detector.raw", ["time", "vh", "det", "bor", "en"])
+    # the slow ramps alone; the fast ramp after them measures EN's delay
+    slow = vectors["time"] <= SLOW_RAMPS_S
+    vectors = {name: values[slow] for name, values in vectors.items()}
     hold = vectors["vh"]
     top = int(np.argmax(hold))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, sharex=True)
@@ -234,6 +240,34 @@ def caption(name, run, corner):
     return f"![{ALT[name]}]({name}.png)\n\n*{text} From the model testbench ({datasheet.run_words(run)}).*\n"
 
 
+# MODEL FIGURES
+MODEL_ROWS = (
+    ("hold capacitance, ten MIM units and wiring", "pF", lambda c: c.field("c_hold_pf")),
+    ("capacitance the running pump sees at the threshold", "pF", lambda c: float(c.model.c_charge(c.model.vth))),
+    ("rising threshold, slow ramp", "V", lambda c: c.field("detector", "vth_rise_v")),
+    ("BOR level where EN is cleared", "V", lambda c: c.field("detector", "bor_v")),
+    ("EN delay after the threshold, fast ramp", "us", lambda c: c.field("detector", "en_delay_us")),
+    ("oscillator start after VIN appears", "us", lambda c: c.field("osc_start_us")),
+    ("pump delay after VIN appears, from its first charge", "us", lambda c: c.field("delay_us")),
+    ("pump current at 1.5 V, model", "uA", lambda c: c.field("model", "i_model_ua")),
+    ("pump current at 1.5 V, transistors", "uA", lambda c: c.field("reference", "i_ua")),
+    ("start-up, model", "us", lambda c: c.field("model", "startup_us")),
+    ("start-up, whole circuit on transistors", "us", lambda c: c.field("coldstart", "enable_us")),
+    ("hold ripple at the threshold, model", "mV", lambda c: c.field("model", "ripple_mv")),
+    ("droop right after EN, iload", "mV/us", lambda c: c.field("model", "droop_mv_per_us")),
+    ("EN to BOR clear with iload and no converter", "us", lambda c: c.field("model", "bridge_us")),
+)
+
+
+def model_table(corners, run):
+    names = [c.name for c in corners]
+    lines = [f"| figure | unit | {' | '.join(names)} |", "|---|---|" + "---|" * len(names)]
+    for words, unit, read in MODEL_ROWS:
+        lines.append(f"| {words} | {unit} | " + " | ".join(f"{read(c):.3g}" for c in corners) + " |")
+    return ("\n".join(lines) + f"\n\nFrom the model testbench at each corner ({datasheet.run_words(run)}), with the "
+            f"corner's VIN and a {corners[0].field('iload_ua'):g} uA load.\n")
+
+
 # MAIN
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -271,6 +305,8 @@ def main(argv=None):
                 raise PlotError(f"{name}: the hold model failed: {error}") from None
             datasheet.replace_between(Path(arguments.doc), f"figure {name}", caption(name, described, corners[0]))
             print(f"plots: {path}")
+        if len(corners) == len(CORNERS):
+            datasheet.replace_between(Path(arguments.doc), "model figures", model_table(corners, described))
     except (PlotError, datasheet.DatasheetError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
