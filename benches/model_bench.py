@@ -20,6 +20,8 @@ import stress  # noqa: E402
 BENCHES = ROOT / "benches"
 LIGHT_S = 1e-6               # the cell model lights at 1 us in every deck
 REFERENCE_V = 1.5
+REFERENCE_FROM_S = 70e-6
+REFERENCE_PERIODS = 100
 HOLD_UNITS = 10              # 100 x 100 um MIM units on the hold
 HOLD_WIRE_PF = 0.2           # CwVHOLD in the top
 DET_RAMP_V_PER_S = 2.0 / 1e-3
@@ -199,12 +201,24 @@ def coldstart(folder, environment, params, tstop_us):
 
 
 def reference(folder, environment, params):
-    text = deck_text(BENCHES / "pump.sp", environment, dict(params, vhold=REFERENCE_V))
-    output = simulate(folder, "reference", text)
-    found = re.findall(r"^iout_ua = (\S+)$", output, flags=re.M)
-    if len(found) != 1:
-        raise BenchError("reference: the pump testbench printed no single iout_ua")
-    return float(found[0])
+    run_params = dict(params, vref=REFERENCE_V)
+    simulate(folder, "reference", deck_text(BENCHES / "model_reference.sp", environment, run_params), "reference.raw")
+    return read_reference(folder / "reference.raw")
+
+
+def read_reference(path):
+    """Net hold current over 100 clock periods from 70 us on, as the pump testbench reads delivery."""
+    vectors = load_raw(path)
+    time = measure.vector(vectors, "time")
+    clock = measure.vector(vectors, "v(xdut.phi1)")
+    mid = 0.5 * (np.max(clock) + np.min(clock))
+    edges = measure.crossings(time, clock, mid, rising=True)
+    edges = edges[edges >= REFERENCE_FROM_S]
+    if len(edges) < REFERENCE_PERIODS + 1:
+        raise BenchError(f"reference: {len(edges)} clock edges after 70 us, fewer than {REFERENCE_PERIODS + 1}")
+    current = measure.vector(vectors, "i(vhold)")
+    first, last = edges[0], edges[REFERENCE_PERIODS]
+    return measure.integral(time, current, first, last) / (last - first) * 1e6
 
 
 # MAIN

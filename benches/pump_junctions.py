@@ -102,7 +102,7 @@ def main():
     (folder / "junctions.sp").write_text(probe_deck(probes, environment))
     done = subprocess.run(["ngspice", "-b", "junctions.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "junctions.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if line.startswith("Error")]
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or errors:
         print(f"pump_junctions: ngspice exited with {done.returncode}; {' '.join(errors[:2])}", file=sys.stderr)
         return 1

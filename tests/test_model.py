@@ -169,3 +169,17 @@ def test_missing_or_garbled_runs_fail(tmp_path):
     (tmp_path / "model.json").write_text(json.dumps({"c_hold_pf": "two hundred"}))
     with pytest.raises((ModelError, KeyError, TypeError)):
         HoldModel.from_json(tmp_path / "model.json")
+
+
+def test_reference_reads_100_periods_from_70_us(tmp_path):
+    rows = []
+    for k in range(0, 4001):
+        t = k * 0.05e-6
+        phase = (t * 1e6) % 1.0
+        current = 5e-6 if t >= 70e-6 else 20e-6
+        rows.append([t, current, 0.6 if phase < 0.5 else 0.0])
+    write_raw(tmp_path / "reference.raw", ["time", "i(vhold)", "xdut.phi1"], rows)
+    assert model_bench.read_reference(tmp_path / "reference.raw") == pytest.approx(5.0, rel=1e-3)
+    write_raw(tmp_path / "short.raw", ["time", "i(vhold)", "xdut.phi1"], rows[:3000])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_reference(tmp_path / "short.raw")

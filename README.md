@@ -27,6 +27,17 @@ One subcircuit a file in `spice/`, sized from gm/ID tables that `make gmid` gene
 | ess_handoff | VH VIN VSW VPUMP DET BOR TEST EN VSS | VHOLD, VIN | latch cleared by BOR or TEST, level shift, VIN switch with well bias, VSW clamp once EN is up, EN delay and driver, pump output disconnect (g5v0d10v5, W/L 30) with comparator-gated gate and switched n-well |
 | esscoldstart | VIN VHOLD TEST EN VSS | | top level: the four blocks, the pump's well junctions, the 200 pF hold capacitor, VSW decoupling, wire loads |
 
+## Model
+
+`model/hold_model.py` integrates the hold-node charge, C(V) dV/dt = I_pump(V) - I_det(V) - I_load(V), up to the
+detector's threshold and adds the EN delay. After EN the pump is stopped and the hold alone carries the detector and the
+load. The model testbench (`benches/model_bench.py`, bench `model`) takes every curve from transistor runs at the same
+corner: a staircase of hold levels that leaves 1.5 V out for the pump's net current and the capacitance it charges, slow
+detector ramps for the trips and the hold-rail current, and a fast ramp for the EN delay. It compares the model with a
+settled transistor run at a 1.5 V hold (model_agreement) and with the whole circuit on transistors started dark with an
+empty hold (own row model_coldstart). It predicts the start-up time, the droop against load after hand-off, the ripple
+and the time the hold alone bridges until BOR clears the latch. doc/datasheet.md gives the equations and the figures.
+
 ## Ports
 
 | port | direction | description |
@@ -139,7 +150,8 @@ sign-off corners leave out; its results are in doc/crossings.rst. CI does not ru
 |---|---|
 | spice/ | the blocks and the top level |
 | layout/ | the pump core's gdstk script and its picture |
-| benches/ | ngspice testbenches, the pump testbench's probe script and the solar cell model |
+| model/ | the hold-node model and the measurements that read its curves from the runs |
+| benches/ | ngspice testbenches, the pump testbench's probe script, the model testbench and the solar cell model |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings |
 | tools/ | gm/ID tables (`gmid.py`), terminal-pair stress measurement (`stress.py`), datasheet tables (`datasheet.py`) and plots (`plots.py`) |

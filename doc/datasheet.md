@@ -79,7 +79,8 @@ model testbench makes at the same corner:
   staircase of hold levels from 0.3 to 2.2 V that leaves 1.5 V out.
 - C(V) is the charge that each step of the staircase takes beyond the settled currents, per volt. Below the output
   disconnect's conduction floor it is the hold capacitance. Above it the pump's internal nodes follow the hold, and
-  their stored charge adds about 50 pF at tt.
+  their stored charge adds about 50 pF at tt. The hold capacitance is the kit's MIM at the corner's capacitor setting,
+  so the nominal 200 pF reads more at ss and less at ff.
 - The pump's delay is the time lost before it delivers its settled current, from the charge it gives at the first level.
 - The threshold, the BOR level and the hold-rail current with the latch clear and set come from slow detector ramps,
   and the EN delay from one ramp at about the slope of a cold start.
