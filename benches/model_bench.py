@@ -79,9 +79,11 @@ def load_raw(path):
 
 
 # BLOCK RUNS
-def detector(folder, environment, params):
-    simulate(folder, "detector", deck_text(BENCHES / "model_detector.sp", environment, params), "detector.raw")
-    return read_detector(folder / "detector.raw")
+def block_run(folder, environment, name, params):
+    """Runs benches/model_NAME.sp, which writes NAME.raw; returns that file."""
+    text = deck_text(BENCHES / f"model_{name}.sp", environment, params)
+    simulate(folder, name, text, f"{name}.raw")
+    return folder / f"{name}.raw"
 
 
 def read_detector(path):
@@ -139,11 +141,6 @@ def read_detector(path):
             "c_hold_pf": HOLD_UNITS * c_unit * 1e12 + HOLD_WIRE_PF}
 
 
-def staircase(folder, environment, params, vdd):
-    simulate(folder, "staircase", deck_text(BENCHES / "model_pump.sp", environment, params), "staircase.raw")
-    return read_staircase(folder / "staircase.raw", vdd)
-
-
 def read_staircase(path, vdd):
     """Net hold current at each level over whole clock periods, and the pump's start-up delay."""
     vectors = load_raw(path)
@@ -187,23 +184,15 @@ def read_staircase(path, vdd):
             "period_us": float(np.median(periods)) * 1e6}
 
 
-def coldstart(folder, environment, params, tstop_us):
-    run_params = dict(params, tstop=f"{tstop_us:.1f}u")
-    simulate(folder, "coldstart", deck_text(BENCHES / "model_coldstart.sp", environment, run_params),
-             "coldstart.raw")
-    vectors = load_raw(folder / "coldstart.raw")
+def read_coldstart(path):
+    """Enable time after VIN appears, or None."""
+    vectors = load_raw(path)
     time = measure.vector(vectors, "time")
     enable = measure.vector(vectors, "v(en)") - 0.5 * measure.vector(vectors, "v(vhold)")
     rises = measure.crossings(time, enable, 0.01, rising=True)
     if len(rises) == 0:
         return None
     return (rises[0] - LIGHT_S) * 1e6
-
-
-def reference(folder, environment, params):
-    run_params = dict(params, vref=REFERENCE_V)
-    simulate(folder, "reference", deck_text(BENCHES / "model_reference.sp", environment, run_params), "reference.raw")
-    return read_reference(folder / "reference.raw")
 
 
 def read_reference(path):
@@ -231,9 +220,9 @@ def main():
     record = {"corner": environment.get("SIGNOFF_CORNER", ""), "vin_v": vdd,
               "temp_c": float(environment["SIGNOFF_TEMP"]), "iload_ua": float(params["iload"]) * 1e6}
     try:
-        record["detector"] = detector(folder, environment, params)
+        record["detector"] = read_detector(block_run(folder, environment, "detector", params))
         record["c_hold_pf"] = record["detector"].pop("c_hold_pf")
-        pump = staircase(folder, environment, params, vdd)
+        pump = read_staircase(block_run(folder, environment, "staircase", params), vdd)
         for key in ("delay_us", "osc_start_us", "period_us"):
             record[key] = pump.pop(key)
         record["pump"] = pump
@@ -248,13 +237,14 @@ def main():
                   "so there is no start-up time; the cold start on transistors is not run", file=sys.stderr)
         else:
             predicted["startup_us"] = startup
-            enable = coldstart(folder, environment, params, min(1.25 * startup + 20.0, 800.0))
+            tstop = f"{min(1.25 * startup + 20.0, 800.0):.1f}u"
+            enable = read_coldstart(block_run(folder, environment, "coldstart", dict(params, tstop=tstop)))
             if enable is None:
                 print("model: no enable in the cold start on transistors", file=sys.stderr)
             else:
                 record["coldstart"] = {"enable_us": enable, "err_pct": 100.0 * (startup - enable) / enable}
 
-        current = reference(folder, environment, params)
+        current = read_reference(block_run(folder, environment, "reference", dict(params, vref=REFERENCE_V)))
         record["reference"] = {"v_hold": REFERENCE_V, "i_ua": current}
         predicted["i_model_ua"] = float(model.pump_net(REFERENCE_V))
         predicted["agree_pct"] = model.agreement(REFERENCE_V, current)

@@ -1,4 +1,4 @@
-model pump: net hold current over a staircase of hold levels, hand-off held off by TEST
+model staircase: net hold current over a staircase of hold levels, hand-off held off by TEST
 .include ../spice/esscoldstart.sp
 .include solar_cell.inc
 

@@ -115,6 +115,17 @@ the MIM bottom plates on the phase lines. The schematic figures are from `signof
 | ss | 4.74 uA | 4.55 uA |
 | ff | 7.91 uA | 7.80 uA |
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, then it reruns the row
+named in the configuration, which must fail.
+
+| patch | slip | row that must fail |
+|---|---|---|
+| det_divider_swapped | the detector's divider capacitors swapped | det_threshold |
+| pump_branch_same_phase | the second pump stage's B flying capacitors on PHI2 with its A branch, in the schematic and the layout script alike, so LVS still matches | startup: at ss the model's hold stalls at 1.546 V, short of the 1.629 V threshold (`signoff sim signoff/esscoldstart.toml model --corner tt,ss,ff` on a patched copy) |
+| pump_unit_cap_crossed | one unit capacitor of the drawn pump tied to the other branch's strap | lvs of ess_pump |
+
 ## Layout
 
 The pump core is drawn by `layout/ess_pump.py` (gdstk): four stages in a row, each with a 4 x 4 array of 30 x 30 um MIM
