@@ -88,7 +88,7 @@ First review
      - The model bench and its fault reruns and the settling of a 200 pF hold add up to about 160 CPU minutes.
      - minor
      - Budget of 160 CPU minutes (about 25 minutes on 8 cores), pump curve as one staircase transient.
-     - the wall time of the sign-off run in the README
+     - the wall time of CI in the README: 1515 s on 8 cores with the model bench and both circuit faults (7bf0cbb)
 
 Second reading
 --------------
@@ -115,7 +115,7 @@ Second reading
      - serious
      - The port table states that the converter must take over VHOLD and keep it above the highest BOR level, and within
        what time. The model is to report that time at the worst corner.
-     - README port table; the model's take-over time (not built yet, listed in signoff/pending)
+     - README port table: bridge_us of the model testbench, 69 us at ff with 1 uA (CI run of 7bf0cbb)
    * - SR-3
      - The ratings bench kept TEST high in both runs, so the hand-off from a 4 V hold, with VSW at 0 V under the switch,
        was never stressed.
@@ -135,7 +135,7 @@ Second reading
        reads 0 % at every corner.
      - serious
      - The staircase leaves 1.5 V out, and the reference is a separate settled transistor run at a 1.5 V hold.
-     - model_agreement (not built yet, listed in signoff/pending)
+     - model_agreement: staircase levels 0.3 to 2.2 V without 1.5 V, and benches/model_reference.sp at 1.5 V
 
 Review of the first cut
 -----------------------
