@@ -3,8 +3,6 @@
 
 import json
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
+from decks import DeckError, deck_text, simulate  # noqa: E402
 from model import measure  # noqa: E402
 from model.hold_model import Curve, HoldModel, ModelError  # noqa: E402
 import stress  # noqa: E402
@@ -31,45 +30,6 @@ MIN_PERIODS = 8
 
 class BenchError(Exception):
     pass
-
-
-# DECKS
-def deck_text(path, environment, params):
-    """A testbench with the sign-off header and netlist, its includes absolute and its .param lines set."""
-    lines = [path.read_text().splitlines()[0],
-             f".include {environment['SIGNOFF_HEADER']}",
-             f".include {environment['SIGNOFF_NETLIST']}"]
-    body = path.read_text().splitlines()[1:]
-    declared = set()
-    for line in body:
-        found = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
-        if found:
-            declared.add(found.group(1).lower())
-    lines += [f".param {name}={value}" for name, value in params.items() if name not in declared]
-    for line in body:
-        include = re.match(r"(?i)\.include\s+(\S+)", line)
-        param = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
-        if include:
-            line = f".include {(path.parent / include.group(1)).resolve()}"
-        elif param and param.group(1).lower() in params:
-            line = f".param {param.group(1)}={params[param.group(1).lower()]}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder, name, text, raw=None):
-    """Runs one deck in the run folder; returns ngspice's output, or raises on any error."""
-    (folder / f"{name}.sp").write_text(text)
-    if raw:
-        (folder / raw).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"(?i)\s*error", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode}; {' '.join(errors[:2])}")
-    if raw and not (folder / raw).is_file():
-        raise BenchError(f"{name}: ngspice wrote no {raw}")
-    return done.stdout
 
 
 def load_raw(path):
@@ -249,7 +209,7 @@ def main():
         predicted["i_model_ua"] = float(model.pump_net(REFERENCE_V))
         predicted["agree_pct"] = model.agreement(REFERENCE_V, current)
         record["model"] = predicted
-    except (BenchError, ModelError, measure.MeasureError, stress.StressError, KeyError) as error:
+    except (BenchError, DeckError, ModelError, measure.MeasureError, stress.StressError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     (folder / "model.json").write_text(json.dumps(record, indent=1))

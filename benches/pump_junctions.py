@@ -3,13 +3,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import stress  # noqa: E402
+from decks import DeckError, deck_text, simulate  # noqa: E402
 
 DECK = ROOT / "benches/pump.sp"
 PUMP = "xdut.xpump."
@@ -49,34 +49,19 @@ def pump_devices(netlist_text):
 
 
 # DECK
-def deck_lines(path):
-    """The testbench with its own includes made absolute."""
-    lines = []
-    for line in path.read_text().splitlines()[1:]:
-        found = re.match(r"(?i)\.include\s+(\S+)", line)
-        if found:
-            line = f".include {(path.parent / found.group(1)).resolve()}"
-        if line.strip().lower() != ".end":
-            lines.append(line)
-    return lines
-
-
 def probe_deck(probes, environment):
-    lines = ["pump testbench with junction-current probes",
-             f".include {environment['SIGNOFF_HEADER']}",
-             f".include {environment['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / block}" for block in OTHER_BLOCKS]
-    lines += [f".param {name}={environment['SIGNOFF_' + name.upper()]}" for name in ("vdd", "vhold", "iload")]
-    body = deck_lines(DECK)
+    params = {name: environment["SIGNOFF_" + name.upper()] for name in ("vdd", "vhold", "iload")}
+    body = deck_text(DECK, environment, params, [ROOT / block for block in OTHER_BLOCKS]).splitlines()
     if ".control" not in [line.strip() for line in body]:
         raise BenchError(f"{DECK} has no control section")
+    lines = []
     for line in body:
         if line.strip() == ".endc":
             lines += junction_charge(probes)
         lines.append(line)
         if line.strip() == ".control":
             lines += [f"save {probe}[ibd] {probe}[ibs]" for probe in probes]
-    return "\n".join(lines + [".end", ""])
+    return "\n".join(lines) + "\n"
 
 
 def junction_charge(probes):
@@ -99,14 +84,12 @@ def main():
     except (BenchError, stress.StressError, KeyError) as error:
         print(f"pump_junctions: {error}", file=sys.stderr)
         return 1
-    (folder / "junctions.sp").write_text(probe_deck(probes, environment))
-    done = subprocess.run(["ngspice", "-b", "junctions.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "junctions.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        print(f"pump_junctions: ngspice exited with {done.returncode}; {' '.join(errors[:2])}", file=sys.stderr)
+    try:
+        output = simulate(folder, "junctions", probe_deck(probes, environment))
+    except (BenchError, DeckError) as error:
+        print(f"pump_junctions: {error}", file=sys.stderr)
         return 1
-    figures = [line for line in done.stdout.splitlines() if re.match(r"\w+ = \S+$", line)]
+    figures = [line for line in output.splitlines() if re.match(r"\w+ = \S+$", line)]
     if not any(line.startswith("body_charge_pct = ") for line in figures):
         print("pump_junctions: no body_charge_pct in the ngspice output", file=sys.stderr)
         return 1

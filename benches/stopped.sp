@@ -2,7 +2,7 @@ esscoldstart stopped pump: hold kept at 4.0 V after a hand-off at the threshold,
 .include ../spice/esscoldstart.sp
 .include solar_cell.inc
 
-.param traise=1
+.param traise=6m
 
 * CELL AND TOP
 Xcell vin 0 solar_cell tlight=1u tramp=10u
@@ -23,7 +23,7 @@ Vconnect connect 0 PULSE(0 1 60u 0.1u 0.1u 1 2)
 * TIME-STEP GUARD
 * ngspice keeps one step limit for a whole analysis. The guards' breakpoints, 40 ns apart, hold
 * the step under 16 ns while the clocks run, and the stopped circuit is then stepped by up to 1 us.
-* Run 1 checks that both phases stay below 0.1 V once the first guard has ended.
+* The run checks that both phases stay below 0.1 V from the end of the first guard until TEST rises.
 Vguard guard 0 PULSE(0 1 0 40n 40n 40n 160n 500)
 Rguard guard 0 1meg
 Vguard2 guard2 0 PULSE(0 1 {traise} 40n 40n 40n 160n 1250)
@@ -38,16 +38,17 @@ save @m.xdut.xhandoff.xmdpd.msky130_fd_pr__nfet_05v0_nvt[id] @m.xdut.xhandoff.xm
 save @m.xdut.xhandoff.xndq.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xhandoff.xnyi.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xhandoff.xnyo.msky130_fd_pr__nfet_g5v0d10v5[id]
 
-* RUN 1: HAND-OFF AT THE THRESHOLD, HOLD KEPT AT 4.0 V UNTIL SETTLED
-tran 10n 6m 0 1u uic
-echo "latch at start, hand-off run:"
+* HAND-OFF AT THE THRESHOLD, HOLD KEPT AT 4.0 V UNTIL SETTLED, THEN TEST RAISED AT 6 MS
+* Up to 6 ms the run is the stopped state, after it the pump runs against the 4.0 V hold.
+tran 10n 6.2m 0 1u uic
+echo "latch at start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 let en_rel = v(en) - 0.5 * v(vhold)
 let enable_s = -1
 meas tran enable_s when en_rel=0.01 rise=1
 meas tran handoff_vhold find v(vhold) at=enable_s
 if enable_s < 0 or enable_s > 55u
-  echo "run 1: no hand-off before the converter takes over"
+  echo "no hand-off before the converter takes over"
   quit 1
 end
 
@@ -61,7 +62,7 @@ if clock_peak > stopped_clock_v
 end
 echo "stopped_clock_v = $&stopped_clock_v"
 if stopped_clock_v > 0.1
-  echo "run 1: the clocks still run after the step guard"
+  echo "the clocks still run after the step guard"
   quit 1
 end
 
@@ -85,7 +86,7 @@ foreach node xdut.vsw xdut.out1 xdut.out2 xdut.out3 xdut.vpump $inner
 end
 echo "stopped_settle_mv = $&stopped_settle_mv"
 if stopped_settle_mv > 1
-  echo "run 1: the stopped pump has not settled"
+  echo "the stopped pump has not settled"
   quit 1
 end
 
@@ -104,17 +105,8 @@ meas tran stopped_hold avg hold_current from=5.99m to=6m
 let hold_na = stopped_hold * 1e9
 echo "hold_na = $&hold_na"
 meas tran stopped_vpump find v(xdut.vpump) at=6m
-write stopped.raw
-destroy all
 
-* RUN 2: THE SAME, THEN TEST RAISED AT 6 MS AND THE PUMP RUN AGAINST THE 4.0 V HOLD
-alterparam traise=6m
-reset
-tran 10n 6.2m 0 1u uic
-echo "latch at start, retest run:"
-print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
-meas tran retest_vpump_raise find v(xdut.vpump) at=6m
-
+* RETEST
 * the disconnect stays off while its gate stays within a threshold of VH
 let gate_drop = v(vhold) - v(xdut.xhandoff.dg)
 let retest_gate_v = 10
@@ -124,6 +116,6 @@ let keep_current = (v(keep) - v(vhold)) / 1k
 meas tran retest_keep avg keep_current from=6.15m to=6.2m
 let retest_keep_ua = retest_keep * 1e6
 echo "retest_keep_ua = $&retest_keep_ua"
-write retest.raw
+write stopped.raw
 .endc
 .end

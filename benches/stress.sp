@@ -110,12 +110,7 @@ end
 
 * settled
 let full_settle_mv = 0
-* an extracted pump names its inner nets xstage1_a where the schematic has xstage1.a
-set extracted = "$?&v(xdut.xpump.xstage1_a)"
-set inner = ( xdut.xpump.xstage1.a xdut.xpump.xstage1.b xdut.xpump.xstage2.a xdut.xpump.xstage2.b xdut.xpump.xstage3.a xdut.xpump.xstage3.b xdut.xpump.xstage4.a xdut.xpump.xstage4.b )
-if $extracted
-  set inner = ( xdut.xpump.xstage1_a xdut.xpump.xstage1_b xdut.xpump.xstage2_a xdut.xpump.xstage2_b xdut.xpump.xstage3_a xdut.xpump.xstage3_b xdut.xpump.xstage4_a xdut.xpump.xstage4_b )
-end
+* the inner nets named by the first run
 foreach node xdut.vsw xdut.out1 xdut.out2 xdut.out3 xdut.vpump $inner
   let node_high = 1e3
   let node_low = -1e3

@@ -43,7 +43,7 @@ def case_folder(tmp_path, binary=True):
 
 @pytest.mark.parametrize("binary", [True, False])
 def test_known_worst_pair(tmp_path, binary):
-    share, path, label, volts, rating = stress.judge(case_folder(tmp_path, binary), ["case.raw"])["case.raw"]
+    share, path, label, volts, rating = stress.judge(case_folder(tmp_path, binary), ["case.raw"])["case"]
     assert path == "xdut.xpair.xmn" and label == "ds"
     assert volts == pytest.approx(1.0)
     assert share == pytest.approx(100 / 1.95, rel=1e-6)
@@ -142,3 +142,28 @@ def test_missing_node_fails(tmp_path):
 def test_unknown_kit_device_fails():
     with pytest.raises(stress.StressError):
         stress.pairs("sky130_fd_pr__nokit_device", ["a", "b"])
+
+
+def test_time_window_and_labels(tmp_path):
+    folder = case_folder(tmp_path, binary=True)
+    whole = stress.judge(folder, ["case.raw"])["case"]
+    vectors = stress.read_raw(folder / "case.raw")
+    times = vectors["time"]
+    results = stress.judge(folder, ["last=case.raw@1.5e-6:3e-6", "all=case.raw"])
+    assert results["all"] == whole
+    last = stress.worst(stress.flatten(*stress.parse((CASES / "cells.spice").read_text()
+                                                     + (CASES / "run.sp").read_text())),
+                        {key: values[times >= 1.5e-6] for key, values in vectors.items()})
+    assert results["last"] == last
+    assert results["last"][0] < whole[0]
+
+
+@pytest.mark.parametrize("argument", ["a=case.raw@2:1", "a=case.raw@x:1", "a b=case.raw", "=@1:2"])
+def test_garbled_window_fails(tmp_path, argument):
+    with pytest.raises(stress.StressError):
+        stress.judge(case_folder(tmp_path), [argument])
+
+
+def test_window_with_no_point_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="no point"):
+        stress.judge(case_folder(tmp_path), ["late=case.raw@1:2"])

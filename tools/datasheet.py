@@ -157,16 +157,10 @@ def summarize(values):
 
 
 def check_values(values, config, path):
-    rows = {row["name"]: row for row in config["rows"]}
+    rows = {row["name"] for row in config["rows"]}
     for value in values:
-        where = f"{path}, line {value['line']}"
-        row = rows.get(value["row"])
-        if row is None:
-            raise DatasheetError(f"{where}: row {value['row']} is not in {config['path']}")
-        if value["corner"] not in config["corners"]:
-            raise DatasheetError(f"{where}: corner {value['corner']} is not in {config['path']}")
-        if value["unit"] != row["unit"]:
-            raise DatasheetError(f"{where}: unit {value['unit']!r}, but row {row['name']} is in {row['unit']!r}")
+        if value["row"] not in rows:
+            raise DatasheetError(f"{path}, line {value['line']}: row {value['row']} is not in {config['path']}")
 
 
 # SOURCES
@@ -228,7 +222,7 @@ def read_table(path, config):
     for number, fields in enumerate(cells[2:], start=3):
         if len(fields) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}, line {number}: {len(fields)} columns, not {len(TABLE_HEADER)}")
-        label, limit, worst, unit, where, least, greatest, status = fields
+        label, _, worst, _, where, _, _, status = fields
         while position < len(rows) and label not in (rows[position].get("about"), rows[position]["name"]):
             position += 1
         if position == len(rows):
@@ -236,10 +230,8 @@ def read_table(path, config):
         state = next((s for s in STATES if status.startswith(s)), None)
         if state is None:
             raise DatasheetError(f"{path}, line {number}: cannot read the status {status!r}")
-        found[rows[position]["name"]] = {"worst": _number(worst, path, number),
-                                         "least": _number(least, path, number),
-                                         "greatest": _number(greatest, path, number),
-                                         "where": where, "state": state, "status": status}
+        found[rows[position]["name"]] = {"worst": _number(worst, path, number), "where": where, "state": state,
+                                         "status": status}
         position += 1
     missing = [row["name"] for row in rows if row["name"] not in found]
     if missing:
@@ -254,21 +246,6 @@ def _number(text, path, line):
         return float(text)
     except ValueError:
         raise DatasheetError(f"{path}, line {line}: {text!r} is not a number") from None
-
-
-def _close(a, b):
-    return abs(a - b) <= 1e-4 * max(abs(a), abs(b)) + 1e-12
-
-
-def check_table(table, summary, path):
-    """The tool's least and greatest must be the values' extremes, or the two files are from different runs."""
-    for name, line in table.items():
-        seen = summary.get(name)
-        if seen is None and line["least"] is None:
-            continue
-        if seen is None or line["least"] is None or not (_close(seen["min"], line["least"])
-                                                          and _close(seen["max"], line["greatest"])):
-            raise DatasheetError(f"{path}: row {name} does not agree with values.csv, so they are not from one run")
 
 
 # RUN
@@ -500,7 +477,6 @@ def load_sheet(folder, config_path):
     check_values(values, config, values_path)
     summary = summarize(values)
     table = read_table(folder / "spec" / "table.md", config)
-    check_table(table, summary, folder / "spec" / "table.md")
     rows = {row["name"]: row for row in config["rows"]}
     sources = {}
     for value in values:

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT))
 import datasheet  # noqa: E402
 import stress  # noqa: E402
+from model import measure  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
@@ -90,17 +91,6 @@ class Corner:
         return vectors
 
 
-def first_rise(time, signal, level, after=None):
-    """Time of the first upward crossing of a level, interpolated between points."""
-    start = 0 if after is None else int(np.searchsorted(time, after))
-    above = signal[start:] >= level
-    hits = np.nonzero(above[1:] & ~above[:-1])[0]
-    if len(hits) == 0:
-        return None
-    k = start + hits[0]
-    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
-
-
 def new_figure(columns=1):
     figure, axes = plt.subplots(1, columns, figsize=SIZE_IN, dpi=DPI)
     return figure, axes
@@ -144,11 +134,14 @@ def coldstart(corner, path):
     vectors = corner.vectors("coldstart.raw", ["time", "vin", "vhold", "xdut.vsw", "en"])
     time = vectors["time"] * 1e6
     light = LIGHT_US
-    if first_rise(time, vectors["vin"], 0.5 * float(np.max(vectors["vin"]))) is None:
+    if len(measure.crossings(time, vectors["vin"], 0.5 * float(np.max(vectors["vin"])))) == 0:
         raise PlotError(f"{corner.folder / 'coldstart.raw'}: VIN never comes up")
-    enable = first_rise(time, vectors["en"] - 0.5 * vectors["vhold"], 0.0, after=light)
-    if enable is None:
+    # EN as the model testbench reads it
+    rises = measure.crossings(time, vectors["en"] - 0.5 * vectors["vhold"], 0.01)
+    rises = rises[rises > light]
+    if len(rises) == 0:
         raise PlotError(f"{corner.folder / 'coldstart.raw'}: EN never rises")
+    enable = float(rises[0])
     startup = corner.model.startup()
     if startup is None:
         raise PlotError(f"{corner.path}: the model's hold never reaches the threshold")

@@ -218,7 +218,26 @@ def worst(devices, vectors):
     return best
 
 
+def view(text):
+    """(label, file, window) of a raw argument, LABEL=FILE@FROM:TO with label and window optional."""
+    label, _, rest = text.rpartition("=")
+    name, _, window = rest.partition("@")
+    label = label or Path(name).stem
+    if not name or not re.fullmatch(r"\w+", label):
+        raise StressError(f"cannot read the waveform argument {text!r}")
+    if not window:
+        return label, name, None
+    try:
+        start, stop = (float(part) for part in window.split(":"))
+    except ValueError:
+        raise StressError(f"cannot read the time window of {text!r}, in seconds as FROM:TO") from None
+    if not start < stop:
+        raise StressError(f"empty time window in {text!r}")
+    return label, name, (start, stop)
+
+
 def judge(folder, raw_names):
+    """Worst pair of each waveform argument, by its label."""
     folder = Path(folder)
     text = ""
     for name in ("cells.spice", "run.sp"):
@@ -228,18 +247,29 @@ def judge(folder, raw_names):
         text += path.read_text() + "\n"
     subcircuits, top = parse(text)
     devices = flatten(subcircuits, top)
-    results = {}
-    for raw in raw_names:
-        path = folder / raw
+    results, waveforms = {}, {}
+    for label, name, window in map(view, raw_names):
+        path = folder / name
         if not path.exists():
             raise StressError(f"missing {path}")
-        results[raw] = worst(devices, read_raw(path))
+        if name not in waveforms:
+            waveforms[name] = read_raw(path)
+        vectors = waveforms[name]
+        if window:
+            if "time" not in vectors:
+                raise StressError(f"{path}: no time vector for the window of {label}")
+            inside = (vectors["time"] >= window[0]) & (vectors["time"] <= window[1])
+            if not np.any(inside):
+                raise StressError(f"{path}: no point between {window[0]:g} and {window[1]:g} s")
+            vectors = {key: values[inside] for key, values in vectors.items()}
+        results[label] = worst(devices, vectors)
     return results
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="+", help="raw files written by the deck, in the run folder")
+    parser.add_argument("raw", nargs="+", help="raw files written by the deck, in the run folder, each as "
+                        "[LABEL=]FILE[@FROM:TO] with the window in seconds")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
     try:
@@ -248,8 +278,7 @@ def main():
         print(f"stress: {error}", file=sys.stderr)
         return 1
     overall = max(results.values())
-    for raw, (share, path, label, volts, rating) in results.items():
-        run = Path(raw).stem
+    for run, (share, path, label, volts, rating) in results.items():
         print(f"{run}_pct = {share:.2f}")
         print(f"* {run}: worst pair {label} of {path}, {volts:.3f} V of {rating} V")
     print(f"rating_pct = {overall[0]:.2f}")
