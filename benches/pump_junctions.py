@@ -17,7 +17,7 @@ OTHER_BLOCKS = ["spice/ess_osc.sp", "spice/ess_det.sp", "spice/ess_handoff.sp"]
 
 # drawn widths of every pump switch, so that a device the probes miss is seen
 NMOS_WIDTH = 8 * 80.0
-PMOS_WIDTH = 8 * 48.0
+PMOS_WIDTH = 6 * 48.0 + 2 * 12.0
 
 
 class BenchError(Exception):
@@ -31,16 +31,20 @@ def pump_devices(netlist_text):
     if "ess_pump" not in subcircuits:
         raise BenchError("the netlist has no subcircuit ess_pump")
     widths = {}
-    for cell in ("ess_pump", "ess_pump_stage"):
+    for cell in ("ess_pump", "ess_pump_stage", "ess_pump_last"):
         for line in subcircuits.get(cell, {"body": []})["body"]:
             found = re.search(r"(?i)\sw\s*=\s*([0-9.eE+-]+)", line)
             if found:
-                widths[line.split()[0].lower()] = float(found.group(1))
+                widths[cell, line.split()[0].lower()] = float(found.group(1))
+    stages = {line.split()[0].lower(): line.split()[-1].lower() for line in subcircuits["ess_pump"]["body"]
+              if line.split() and line.split()[-1].lower().startswith("ess_pump_")}
     devices = []
     for path, model, _ in stress.flatten(subcircuits, subcircuits["ess_pump"]["body"], PUMP):
         kind = re.fullmatch(r"sky130_fd_pr__([np])fet_01v8_lvt", model)
         if kind:
-            devices.append((f"@m.{path}.m{model}", kind.group(1), widths[path.rsplit(".", 1)[1]]))
+            names = path[len(PUMP):].split(".")
+            cell = stages[names[0]] if len(names) > 1 else "ess_pump"
+            devices.append((f"@m.{path}.m{model}", kind.group(1), widths[cell, names[-1]]))
     for kind, want in (("n", NMOS_WIDTH), ("p", PMOS_WIDTH)):
         total = sum(width for _, each, width in devices if each == kind)
         if abs(total - want) > 1e-6 * want:

@@ -15,7 +15,8 @@ def flat_pump(nmos_fingers=64, pmos_fingers=64):
     for index in range(nmos_fingers):
         lines.append(f"X{index} xstage1_a xstage1_b VIN VIN sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35")
     for index in range(nmos_fingers, nmos_fingers + pmos_fingers):
-        lines.append(f"X{index} xstage1_a xstage1_b OUT1 OUT1 sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35")
+        width = 6 if index < nmos_fingers + 48 else 1.5
+        lines.append(f"X{index} xstage1_a xstage1_b OUT1 OUT1 sky130_fd_pr__pfet_01v8_lvt w={width} l=0.35")
     lines.append(f"X{nmos_fingers + pmos_fingers} xstage1_a PHI1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30")
     lines.append(".ends ess_pump")
     return "\n".join(lines) + "\n"
