@@ -1,11 +1,13 @@
-esscoldstart stopped pump: hold kept at 4.0 V after a hand-off at the threshold, then TEST raised again
+esscoldstart stopped pump: hold kept at 4.0 V after a hand-off at the threshold, then TEST raised again, then the cell dark
 .include ../spice/esscoldstart.sp
-.include solar_cell.inc
 
-.param traise=6m
+.param traise=6m tdark=6.2m
 
 * CELL AND TOP
-Xcell vin 0 solar_cell tlight=1u tramp=10u
+* The shared cell model has no dark edge, so the cell is written out here: 200 ohm, lit at 1 us,
+* dark from tdark with TEST still high.
+Vcell open 0 PWL(0 0 1u 0 11u {vdd} {tdark} {vdd} {tdark+10u} 0)
+Rcell open vin 200
 Xdut vin vhold test en 0 esscoldstart
 Cen en 0 1p
 
@@ -23,11 +25,13 @@ Vconnect connect 0 PULSE(0 1 60u 0.1u 0.1u 1 2)
 * TIME-STEP GUARD
 * ngspice keeps one step limit for a whole analysis. The guards' breakpoints, 40 ns apart, hold
 * the step under 16 ns while the clocks run, and the stopped circuit is then stepped by up to 1 us.
-* The run checks that both phases stay below 0.1 V from the end of the first guard until TEST rises.
+* The run checks that both phases stay below 0.1 V outside the guards.
 Vguard guard 0 PULSE(0 1 0 40n 40n 40n 160n 500)
 Rguard guard 0 1meg
 Vguard2 guard2 0 PULSE(0 1 {traise} 40n 40n 40n 160n 1250)
 Rguard2 guard2 0 1meg
+Vguard3 guard3 0 PULSE(0 1 {tdark} 40n 40n 40n 160n 625)
+Rguard3 guard3 0 1meg
 
 .control
 set num_threads=1
@@ -39,8 +43,9 @@ save @m.xdut.xhandoff.xndq.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xhandoff.xn
 save @m.xdut.xhandoff.xnyo.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * HAND-OFF AT THE THRESHOLD, HOLD KEPT AT 4.0 V UNTIL SETTLED, THEN TEST RAISED AT 6 MS
-* Up to 6 ms the run is the stopped state, after it the pump runs against the 4.0 V hold.
-tran 10n 6.2m 0 1u uic
+* Up to 6 ms the run is the stopped state, then the pump runs against the 4.0 V hold, and from
+* 6.2 ms the cell is dark with TEST high and the hold still kept at 4.0 V.
+tran 10n 12.2m 0 1u uic
 echo "latch at start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 let en_rel = v(en) - 0.5 * v(vhold)
@@ -116,6 +121,40 @@ let keep_current = (v(keep) - v(vhold)) / 1k
 meas tran retest_keep avg keep_current from=6.15m to=6.2m
 let retest_keep_ua = retest_keep * 1e6
 echo "retest_keep_ua = $&retest_keep_ua"
+
+* DARK WITH TEST HIGH
+* clocks stopped when the third guard ends
+let clock_peak = 10
+meas tran clock_peak max v(xdut.phi1) from=6.3m to=12.2m
+let dark_clock_v = clock_peak
+meas tran clock_peak max v(xdut.phi2) from=6.3m to=12.2m
+if clock_peak > dark_clock_v
+  let dark_clock_v = clock_peak
+end
+echo "dark_clock_v = $&dark_clock_v"
+if dark_clock_v > 0.1
+  echo "the clocks still run after the cell has gone dark"
+  quit 1
+end
+
+* settled again by the end of the run
+let dark_settle_mv = 0
+foreach node xdut.vsw xdut.out1 xdut.out2 xdut.out3 xdut.vpump $inner
+  let node_high = 1e3
+  let node_low = -1e3
+  meas tran node_high max v($node) from=12.19m to=12.2m
+  meas tran node_low min v($node) from=12.19m to=12.2m
+  let node_move = 1e3 * (node_high - node_low)
+  if node_move > dark_settle_mv
+    let dark_settle_mv = node_move
+  end
+end
+echo "dark_settle_mv = $&dark_settle_mv"
+if dark_settle_mv > 1
+  echo "the dark pump has not settled"
+  quit 1
+end
+meas tran dark_vpump find v(xdut.vpump) at=12.2m
 write stopped.raw
 .endc
 .end

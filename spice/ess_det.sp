@@ -83,4 +83,17 @@ XNbo BOR BB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD
 CwXD XD VSS 3f
 CwXB XB VSS 3f
 CwPB PB VSS 5f
+CwNTAP1 NTAP1 VSS 0.5f
+CwNTAP4 NTAP4 VSS 0.5f
+CwBA BA VSS 1f
+CwBGB BGB VSS 3f  ; gates in both Schmitts
+CwBG BG VSS 3f  ; feet of both Schmitts
+CwHD HD VSS 0.5f
+CwSD SD VSS 1f
+CwZD ZD VSS 1f
+CwDD DD VSS 1f
+CwHB HB VSS 0.5f
+CwSB SB VSS 1f
+CwZB ZB VSS 1f
+CwBB BB VSS 1f
 .ends ess_det

@@ -157,4 +157,18 @@ CwYB YB VSS 2f
 CwYN YN VSS 2f
 CwDN DN VSS 1f
 CwZ Z VSS 2f
+CwPB PB VSS 5f
+CwXT XT VSS 1f
+CwCLRT CLRT VSS 2f
+CwCLRB CLRB VSS 2f
+CwQ1 Q1 VSS 0.5f
+CwQ2 Q2 VSS 0.5f
+CwQB1 QB1 VSS 0.5f
+CwQD QD VSS 5f  ; gates across the block
+CwWC1 WC1 VSS 0.5f
+CwGC GC VSS 1f
+CwCL1 CL1 VSS 0.5f
+CwCL2 CL2 VSS 0.5f
+CwED ED VSS 1f
+CwEB EB VSS 2f
 .ends ess_handoff

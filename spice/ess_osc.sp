@@ -125,4 +125,33 @@ Cwgate1 gate1 VSS 20f
 Cwgate2 gate2 VSS 20f
 CwPHI1 PHI1 VSS 30f
 CwPHI2 PHI2 VSS 30f
+Cwdegen degen VSS 2f
+Cwtap1 tap1 VSS 1f
+Cwtap2 tap2 VSS 1f
+Cwtap3 tap3 VSS 1f
+Cwstart start VSS 1f
+Cwhead1 head1 VSS 0.5f
+Cwhead2 head2 VSS 0.5f
+Cwhead3 head3 VSS 0.5f
+Cwhead4 head4 VSS 0.5f
+Cwhead5 head5 VSS 0.5f
+Cwhead6 head6 VSS 0.5f
+Cwhead7 head7 VSS 0.5f
+Cwfoot1 foot1 VSS 0.5f
+Cwfoot2 foot2 VSS 0.5f
+Cwfoot3 foot3 VSS 0.5f
+Cwfoot4 foot4 VSS 0.5f
+Cwfoot5 foot5 VSS 0.5f
+Cwfoot6 foot6 VSS 0.5f
+Cwfoot7 foot7 VSS 0.5f
+Cwclk clk VSS 1.5f
+Cwclkb clkb VSS 1f
+Cwlow1 low1 VSS 1f
+Cwlow2 low2 VSS 1f
+Cwnand1 nand1 VSS 1f
+Cwnand2 nand2 VSS 1f
+Cwstack1 stack1 VSS 0.5f
+Cwstack2 stack2 VSS 0.5f
+Cwpre1 pre1 VSS 2f
+Cwpre2 pre2 VSS 2f
 .ends ess_osc
