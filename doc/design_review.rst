@@ -190,6 +190,108 @@ Review of the first cut
      - minor
      - Every figure in the results table comes from the one run that the table names.
      - README
+   * - RV-8
+     - ff, 0 C, VIN 0.8 V, TEST raised at 6 ms, with a 1 us step limit while the clocks run: the oscillator's NAND stack
+       nodes carry only their junctions (about 0.2 fF), and stack1 reads 61.3 V and stack2 41.5 V, with several hundred
+       points above 1 V. The values come from the solver, not the circuit, yet a ratings check reads them as they are.
+     - minor
+     - Every internal node of ess_osc, ess_det and ess_handoff has a wire estimate to VSS among its block's wire loads:
+       0.5 fF on a stack, head or foot node, 1 to 2 fF on a local gate node and 3 to 5 fF on a bias or gate line that
+       crosses the block. The estimates alone do not cure the fault, because the same run still reads 10.8 V on stack1
+       and 6.8 V on stack2. Every testbench that allows a 1 us step keeps the step under 16 ns while the clocks run and
+       checks that both phases are below 0.1 V outside its guards.
+     - oscillator, clocks, detector and coldstart at tt, which move by little (table below); the stopped testbench at
+       ff, 0 C, VIN 0.8 V, where stack1 and stack2 never rise above VSW
+   * - RV-9
+     - The port table asks that VHOLD stay at or below 1.95 V with TEST high wherever the light can fail (DR-13), and no
+       testbench ran that state.
+     - minor
+     - The stopped testbench lets the cell go dark after its retest window, with TEST still high and the hold kept at
+       4.0 V, and runs until no pump node moves by more than 1 mV in 10 us (about 3.2 ms after the dark edge). The
+       worst pair is the hold capacitor's plates at 4.0 V (80 %), and the pump's worst is a gate to drain pair at
+       1.49 V (77 %). The pump never reaches a 4.0 V hold, so the disconnect is already off when the cell goes dark and
+       the window does not test the case that the condition guards. The condition stays in the pin table.
+     - dark_test_ratings, 79.99 % at ff, 0 C, VIN 0.8 V
+
+The RV-8 run is a copy of the stopped testbench's run deck with its step guards taken out and its end at 6.2 ms, run by
+ngspice at ff, 0 C, VIN 0.8 V, once with the wire loads of 2603909 and once with the new ones. In the stopped testbench
+itself (`signoff sim signoff/esscoldstart.toml stopped --corner ff --at vdd=0.8 --at temp=0`), stack1 and stack2 go
+down to -0.29 and -0.33 V while the clocks run, as before (-0.34 V). That is gate coupling onto a stack node left
+floating, clamped by its junction, and the oscillator's worst pair reaches 55 % of its rating.
+
+The figures below come from `signoff sim signoff/esscoldstart.toml BENCH --corner tt` for the first four testbenches
+and from the stopped testbench's run above, before (2603909) and after the wire estimates. The clocks figures are over
+the 30 mismatch samples. The non-overlap gap grows by about 2 ns because the sense, NAND and pre-driver nodes now carry
+their wire, and those nodes set the gap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 13 13
+
+   * - Testbench
+     - Figure
+     - Before
+     - After
+   * - oscillator
+     - f_mhz, MHz
+     - 1.417
+     - 1.437
+   * - oscillator
+     - icore_ua (osc_current), uA
+     - 1.102
+     - 1.124
+   * - oscillator
+     - start_us (osc_startup), us
+     - 0.867
+     - 0.791
+   * - clocks
+     - gap_ns (osc_gap_mismatch), least and mean, ns
+     - 12.13, 14.15
+     - 13.95, 16.23
+   * - clocks
+     - f_mhz, mean, MHz
+     - 1.375
+     - 1.396
+   * - detector
+     - vth_rise_v (det_threshold), V
+     - 1.6028
+     - 1.6036
+   * - detector
+     - hyst_mv (det_hysteresis), mV
+     - 78.09
+     - 78.18
+   * - detector
+     - idet_na (det_current), nA
+     - 40.63
+     - 40.62
+   * - detector
+     - vth_after_recovery_v (det_threshold_recovered), V
+     - 1.6003
+     - 1.5999
+   * - coldstart
+     - threshold_v, V
+     - 1.6259
+     - 1.6263
+   * - coldstart
+     - enable_us, us
+     - 21.36
+     - 21.48
+   * - coldstart
+     - iin_off_na (quiescent), 70 C, VIN 0.8 V, nA
+     - 24.19
+     - 23.79
+   * - coldstart
+     - iin_late_na (quiescent_late), 70 C, VIN 0.8 V, nA
+     - 23.85
+     - 23.43
+   * - stopped
+     - stopped_pct and retest_pct, %
+     - 89.25
+     - 89.27
+   * - stopped
+     - retest_gate_v (retest_disconnect_off), V
+     - 0.0139
+     - 0.0143
 
 Review of the stopped-pump change
 ---------------------------------
