@@ -27,6 +27,7 @@ CUT = {
 SD = 0.29          # contacted source or drain between gates
 NMOS = {"fingers": 8, "width": 10.0, "length": 0.35}
 PMOS = {"fingers": 8, "width": 6.0, "length": 0.35}
+PMOS_LAST = {"fingers": 8, "width": 1.5, "length": 0.35}   # last stage, whose drains are the hold
 
 # FLYING CAPACITORS
 UNIT = 30.0
@@ -274,8 +275,9 @@ def build(path):
         y_n = row_top - n_height + 3.21
         mna = draw.nmos_in_deep_nwell(left + 3.21, y_n, NMOS)
         mnb = draw.nmos_in_deep_nwell(mna["outline"][2] + 6.0 + 3.21, y_n, NMOS)
-        y_p = row_top - 1.86 - PMOS["width"]
-        mpa, mpb = draw.pmos_pair(mnb["outline"][2] + 5.0 + 1.41, y_p, PMOS)
+        pmos = PMOS_LAST if stage == 3 else PMOS
+        y_p = row_top - 1.86 - pmos["width"]
+        mpa, mpb = draw.pmos_pair(mnb["outline"][2] + 5.0 + 1.41, y_p, pmos)
 
         # drains and cross-coupled gates up to the node tracks
         for device, drain, gate in ((mna, "A", "B"), (mnb, "B", "A"), (mpa, "A", "B"), (mpb, "B", "A")):

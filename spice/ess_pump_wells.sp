@@ -4,7 +4,7 @@
 Xstage1 VIN OUT1 VSS ess_pump_stage_wells
 Xstage2 OUT1 OUT2 VSS ess_pump_stage_wells
 Xstage3 OUT2 OUT3 VSS ess_pump_stage_wells
-Xstage4 OUT3 VOUT VSS ess_pump_stage_wells
+Xstage4 OUT3 VOUT VSS ess_pump_last_wells
 .ends ess_pump_wells
 
 .subckt ess_pump_stage_wells IN OUT VSS
@@ -17,6 +17,17 @@ DDWB IN OUT ess_pw2dn area=157.4
 XDSA VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=199.6 perim=57.4
 XDSB VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=199.6 perim=57.4
 XDSP VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=141.4 perim=49.0
+.ends ess_pump_stage_wells
+
+.subckt ess_pump_last_wells IN OUT VSS
+* Drawn wells as in the other stages, except the PMOS n-well around the last stage's narrower
+* PMOS, 15.25 x 4.77 um (72.7 um2, 40.0 um)
+DDWA IN OUT ess_pw2dn area=157.4
+DDWB IN OUT ess_pw2dn area=157.4
+XDSA VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=199.6 perim=57.4
+XDSB VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=199.6 perim=57.4
+XDSP VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=72.7 perim=40.0
+.ends ess_pump_last_wells
 
 * P-WELL TO DEEP N-WELL JUNCTION
 * The kit's pw2dn diode can't be simulated forward-biased in ngspice 45, and every start from
@@ -27,4 +38,3 @@ XDSP VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=141.4 perim=49.0
 .model ess_pw2dn d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cta=0.0016157 tpb=0.0025003 js=1.4693e-17 n=1.0791 eg=1.17 xti=3.0 tref=30
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
-.ends ess_pump_stage_wells
