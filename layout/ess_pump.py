@@ -31,13 +31,19 @@ PMOS_LAST = {"fingers": 8, "width": 1.5, "length": 0.35}   # last stage, whose d
 
 # FLYING CAPACITORS
 UNIT = 30.0
-GAP_X, GAP_Y = 2.0, 3.0
-PLATE_EXT = 1.0    # bottom plate below its capm, where the phase vias land
+GAP_X, GAP_Y = 3.0, 3.0
 PATTERN = ["ABBA", "BAAB", "BAAB", "ABBA"]
-PHASE_LINE = 1.0   # met2 under each column; it crosses the other phase's plates, so keep it narrow
-STRAP = {"A": 8.5, "B": 21.5}   # met5 strap centres above each row; they cross the other branch
+PHASE_LINE = 1.0   # met2 in the gap between columns
+TAB = 4.0          # height of the via between a bottom plate's side and its phase line
+REACH = 0.9        # that plate's met3 beyond its capm; capm.11 wants other met3 1.34 um from a capm
+STRAP = 1.6        # met5 in the gap between rows, at the minimum width
 
-STAGE_PITCH = 142.0
+STAGE_PITCH = 145.0
+
+
+def channel(index, branch):
+    """Gap beside unit row or column index that carries its branch: even gaps for A, odd for B."""
+    return index if (index % 2 == 0) == (branch == "A") else index + 1
 
 
 def snap(value):
@@ -204,7 +210,7 @@ class Layout:
     # MIM UNIT
     def mim_unit(self, x, y):
         self.rect("capm", x, y, x + UNIT, y + UNIT)
-        self.rect("met3", x - 0.2, y - PLATE_EXT, x + UNIT + 0.2, y + UNIT + 0.2)
+        self.rect("met3", x - 0.2, y - 0.2, x + UNIT + 0.2, y + UNIT + 0.2)
         self.rect("met4", x + 0.195, y + 0.195, x + UNIT - 0.195, y + UNIT - 0.195)
         self.cuts("via3", x + 0.4, y + 0.4, x + UNIT - 0.4, y + UNIT - 0.4, 0.2, 1.8)
 
@@ -234,6 +240,13 @@ def build(path):
     for stage in range(4):
         origin = stage * STAGE_PITCH
         phase = {"A": "PHI1", "B": "PHI2"} if stage % 2 == 0 else {"A": "PHI2", "B": "PHI1"}
+        lines = {}
+
+        def gap_x(index):
+            return origin + index * (UNIT + GAP_X) - GAP_X / 2
+
+        def gap_y(index):
+            return index * (UNIT + GAP_Y) - GAP_Y / 2
 
         # FLYING CAPACITOR ARRAY
         for row, pattern in enumerate(PATTERN):
@@ -242,27 +255,39 @@ def build(path):
                 x = origin + column * (UNIT + GAP_X)
                 draw.mim_unit(x, y)
 
-                # bottom plate onto its branch's phase line, top plate up to its branch's strap
-                line = x + 3.0 if branch == "A" else x + 26.0
-                draw.cuts("via2", line + 0.15, y - 0.8, line + PHASE_LINE - 0.15, y - 0.6, 0.2, 0.3)
-                strap = y + STRAP[branch]
+                # bottom plate sideways onto its phase line, top plate up or down to its strap
+                line = gap_x(channel(column, branch))
+                edge, outward = (x, -1) if line < x else (x + UNIT, 1)
+                low, high = y + (UNIT - TAB) / 2, y + (UNIT + TAB) / 2
+                draw.rect("met3", edge, low, edge + outward * REACH, high)
+                draw.rect("met2", line, low, edge + outward * (REACH - 0.35), high)
+                cut_x = sorted((edge + outward * (REACH - 0.265), edge + outward * (REACH - 0.065)))
+                draw.cuts("via2", cut_x[0], low + 0.2, cut_x[1], high - 0.2, 0.2, 0.3)
+                lines.setdefault(line, [low, rail_y[phase[branch]]])
+
+                strap = gap_y(channel(row, branch))
+                below = strap < y
                 for via_x in (x + 9.6, x + 19.6):
                     draw.rect("via4", via_x, strap - 0.4, via_x + 0.8, strap + 0.4)
+                    draw.rect("met4", via_x - 0.19, strap - 0.59 if below else strap + 0.59,
+                              via_x + 0.99, y + UNIT / 2)
 
-            # straps at the minimum met5 width, to keep the coupling between A and B low
-            draw.rect("met5", origin - 6.0, y + STRAP["A"] - 0.8, origin + array_width + 1.0, y + STRAP["A"] + 0.8)
-            draw.rect("met5", origin - 1.0, y + STRAP["B"] - 0.8, origin + array_width + 6.0, y + STRAP["B"] + 0.8)
+        # straps along the gaps between rows, A ones from the left spine and B ones from the right
+        for index in range(len(PATTERN) + 1):
+            strap = gap_y(index)
+            if index % 2 == 0:
+                draw.rect("met5", origin - 6.0, strap - STRAP / 2, origin + array_width + 1.0, strap + STRAP / 2)
+            else:
+                draw.rect("met5", origin - 1.0, strap - STRAP / 2, origin + array_width + 6.0, strap + STRAP / 2)
 
-        # phase lines under every column, up to the phase rails
-        for column in range(4):
-            x = origin + column * (UNIT + GAP_X)
-            for branch, line in (("A", x + 3.0), ("B", x + 26.0)):
-                rail = rail_y[phase[branch]]
-                draw.rect("met2", line, -PLATE_EXT, line + PHASE_LINE, rail + 3.0)
-                draw.cuts("via2", line + 0.15, rail + 0.3, line + PHASE_LINE - 0.15, rail + 2.7, 0.2, 0.3)
+        # phase lines along the gaps between columns, up to the phase rails
+        for line, (bottom, rail) in lines.items():
+            draw.rect("met2", line - PHASE_LINE / 2, bottom, line + PHASE_LINE / 2, rail + 3.0)
+            draw.cuts("via2", line - PHASE_LINE / 2 + 0.15, rail + 0.3, line + PHASE_LINE / 2 - 0.15, rail + 2.7,
+                      0.2, 0.3)
 
         # top-plate spines, dropped to the node tracks
-        top = 3 * (UNIT + GAP_Y) + STRAP["B"] + 0.8
+        top = gap_y(len(PATTERN)) + STRAP / 2
         spine = {"A": (origin - 6.0, origin - 3.0), "B": (origin + array_width + 3.0, origin + array_width + 6.0)}
         for branch, (x0, x1) in spine.items():
             ty = track_y[branch]

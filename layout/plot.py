@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
-from ess_pump import STRAP  # noqa: E402
+from ess_pump import GAP_Y, UNIT  # noqa: E402
 
 # layer, colour, opacity, drawing order (contacts and vias are left out)
 STYLE = [
@@ -39,13 +39,15 @@ def plot(gds, png):
         if layer in by_layer:
             axes.add_collection(PolyCollection(by_layer[layer], facecolors=colour, edgecolors="none",
                                                alpha=alpha))
-    # branch of each unit capacitor, from the strap that its top-plate vias sit under
-    vias = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (71, 44)]
+    # branch of each unit capacitor, from the gap that its top-plate tabs reach: A straps run in
+    # the even gaps between rows, counted from below the array, and B straps in the odd ones
+    tabs = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (71, 20)]
     for capm in by_layer.get((89, 44), []):
         (cx0, cy0), (cx1, cy1) = capm.min(axis=0), capm.max(axis=0)
-        heights = {round((v0[1] + v1[1]) / 2 - cy0, 2) for v0, v1 in vias
-                   if cx0 <= v0[0] and v1[0] <= cx1 and cy0 <= v0[1] and v1[1] <= cy1}
-        branch = "".join(name for name, height in STRAP.items() if height in heights)
+        row = round(cy0 / (UNIT + GAP_Y))
+        gaps = {row if t1[1] < cy1 else row + 1 for t0, t1 in tabs
+                if cx0 <= t0[0] and t1[0] <= cx1 and (t0[1] < cy0) != (t1[1] > cy1) and t0[1] < cy1 and t1[1] > cy0}
+        branch = "".join(sorted("AB"[gap % 2] for gap in gaps))
         axes.text((cx0 + cx1) / 2, (cy0 + cy1) / 2, branch, fontsize=9, ha="center", va="center")
 
     for label in cell.labels:
