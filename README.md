@@ -127,7 +127,7 @@ named in the configuration, which must fail.
 | patch | slip | row that must fail |
 |---|---|---|
 | det_divider_swapped | the detector's divider capacitors swapped | det_threshold |
-| pump_branch_same_phase | the second pump stage's B flying capacitors on PHI2 with its A branch, in the schematic and the layout script alike, so LVS still matches | startup: at ss the model's hold stalls at 1.546 V, short of the 1.629 V threshold (`signoff sim signoff/esscoldstart.toml model --corner tt,ss,ff` on a patched copy) |
+| pump_branch_same_phase | the second pump stage's B flying capacitors on PHI2 with its A branch, in the schematic and the layout script alike, so LVS still matches | startup: at ss the model's hold stalls at 1.571 V, short of the 1.629 V threshold (`signoff sim signoff/esscoldstart.toml model --corner ss` on a patched copy) |
 | pump_unit_cap_crossed | one unit capacitor of the drawn pump tied to the other branch's strap | lvs of ess_pump |
 
 ## Layout
