@@ -2,8 +2,8 @@ CONFIG := signoff/esscoldstart.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid layout layout-png run coldstart crossings datasheet plots coldstart-plot test pytest signoff \
-	pending clean
+.PHONY: setup gmid layout layout-png run coldstart crossings datasheet plots coldstart-plot cpu-table test pytest \
+	signoff pending clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -57,6 +57,10 @@ plots: setup
 coldstart-plot: setup layout
 	signoff sim -j 1 $(CONFIG) model --corner tt --out build/plots/model
 	python3 tools/plots.py build/plots/model --only coldstart_tt
+
+# CPU time of each testbench in the sign-off run, from its run folders; CI does not make it.
+cpu-table:
+	python3 tools/cpu_table.py build/signoff --out doc/cpu.rst
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

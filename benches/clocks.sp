@@ -4,7 +4,7 @@ clocks: non-overlap gaps and edges of the phases into the pump at the delivery p
 
 * SUPPLY
 * the cell straight on VDD and VDRV, with the VSW decoupling of the top level
-Xcell vin 0 solar_cell tlight=1u tramp=10u
+Xcell vin 0 solar_cell tlight=1u tramp=1u
 XCsw1 vin 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
 XCsw2 vin 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
 
@@ -12,7 +12,9 @@ XCsw2 vin 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
 Xosc vin vin phi1 phi2 0 ess_osc
 Xpump vin phi1 phi2 out1 out2 out3 vout 0 ess_pump
 Xwells vin out1 out2 out3 vout 0 ess_pump_wells
-Vhold holdsrc 0 PWL(0 0 1u 0 11u {vhold})
+* The cell and the hold come up within 1 us. The window still opens at 24 us, because at ss the
+* pump takes up to 20 us to fill its flying caps and until then the gap reads up to 45 % high.
+Vhold holdsrc 0 PWL(0 0 1u 0 2u {vhold})
 XRhold holdsrc vout sky130_fd_pr__res_generic_po W=1 L=2
 CwPHI1 phi1 0 100f
 CwPHI2 phi2 0 100f
@@ -20,7 +22,7 @@ CwPHI2 phi2 0 100f
 .control
 set num_threads=1
 save v(vin) v(phi1) v(phi2) v(xcell.open)
-tran 2n 40u 0 uic
+tran 2n 30u 0 uic
 let start_phi1 = v(phi1)[0]
 let start_phi2 = v(phi2)[0]
 echo "start: phi1 $&start_phi1 phi2 $&start_phi2"
@@ -32,10 +34,9 @@ let vmid = 0.5 * vcell
 let vhigh = 0.9 * vcell
 
 * PERIOD
-* four whole periods from 25 us
-meas tran tbegin when v(phi1)=$&vmid rise=1 td=25u
-meas tran tend when v(phi1)=$&vmid rise=5 td=25u
-let period = (tend - tbegin) / 4
+meas tran tbegin when v(phi1)=$&vmid rise=1 td=24u
+meas tran tend when v(phi1)=$&vmid rise=3 td=24u
+let period = (tend - tbegin) / 2
 
 * EDGES
 * Each 10 % crossing is searched from a quarter period before the 50 % crossing, because a

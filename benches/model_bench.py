@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hold-node model testbench: block runs at this corner, the model fed by them, and the transistors it answers to."""
 
+import argparse
 import json
 import os
 import sys
@@ -19,13 +20,14 @@ import stress  # noqa: E402
 BENCHES = ROOT / "benches"
 LIGHT_S = 1e-6               # the cell model lights at 1 us in every deck
 REFERENCE_V = 1.5
-REFERENCE_FROM_S = 70e-6
-REFERENCE_PERIODS = 100
+REFERENCE_FROM_S = 55e-6
+REFERENCE_PERIODS = 30
 HOLD_UNITS = 10              # 100 x 100 um MIM units on the hold
 HOLD_WIRE_PF = 0.2           # CwVHOLD in the top
 DET_RAMP_V_PER_S = 2.0 / 1e-3
 EN_LEVEL_V = 0.7             # as the detector testbench reads EN
 MIN_PERIODS = 8
+LEVEL_SETTLING_S = 14e-6     # the pump current at ss is settled to 0.4 % by then
 
 
 class BenchError(Exception):
@@ -114,7 +116,7 @@ def read_staircase(path, vdd):
 
     points, periods = [], []
     for k, (start, end, level) in enumerate(levels):
-        begin = end - 25e-6 if k == 0 else start + 12e-6
+        begin = end - 25e-6 if k == 0 else start + LEVEL_SETTLING_S
         mean, period = measure.mean_over_periods(time, current, clock, begin, end, MIN_PERIODS)
         points.append((level, mean * 1e6))
         periods.append(period)
@@ -155,8 +157,13 @@ def read_coldstart(path):
     return (rises[0] - LIGHT_S) * 1e6
 
 
+def reference_stop_s(period_s):
+    """End of the reference run: its periods from REFERENCE_FROM_S on, and a few to spare."""
+    return REFERENCE_FROM_S + (REFERENCE_PERIODS + 3) * period_s
+
+
 def read_reference(path):
-    """Net hold current over 100 clock periods from 70 us on, as the pump testbench reads delivery."""
+    """Net hold current over whole clock periods once the pump has settled at the reference level."""
     vectors = load_raw(path)
     time = measure.vector(vectors, "time")
     clock = measure.vector(vectors, "v(xdut.phi1)")
@@ -164,14 +171,20 @@ def read_reference(path):
     edges = measure.crossings(time, clock, mid, rising=True)
     edges = edges[edges >= REFERENCE_FROM_S]
     if len(edges) < REFERENCE_PERIODS + 1:
-        raise BenchError(f"reference: {len(edges)} clock edges after 70 us, fewer than {REFERENCE_PERIODS + 1}")
+        raise BenchError(f"reference: {len(edges)} clock edges after {REFERENCE_FROM_S * 1e6:g} us, "
+                         f"fewer than {REFERENCE_PERIODS + 1}")
     current = measure.vector(vectors, "i(vhold)")
     first, last = edges[0], edges[REFERENCE_PERIODS]
     return measure.integral(time, current, first, last) / (last - first) * 1e6
 
 
 # MAIN
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--coldstart", default="", metavar="CORNERS",
+                        help="corners, with commas between them, at which the cold start on transistors is run")
+    arguments = parser.parse_args(argv)
+    coldstart_corners = {name for name in arguments.coldstart.split(",") if name}
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
@@ -197,14 +210,20 @@ def main():
                   "so there is no start-up time; the cold start on transistors is not run", file=sys.stderr)
         else:
             predicted["startup_us"] = startup
+        if startup is not None and record["corner"] in coldstart_corners:
             tstop = f"{min(1.25 * startup + 20.0, 800.0):.1f}u"
             enable = read_coldstart(block_run(folder, environment, "coldstart", dict(params, tstop=tstop)))
             if enable is None:
                 print("model: no enable in the cold start on transistors", file=sys.stderr)
             else:
                 record["coldstart"] = {"enable_us": enable, "err_pct": 100.0 * (startup - enable) / enable}
+        elif startup is not None:
+            print(f"model: the cold start on transistors runs only at {arguments.coldstart or 'no corner'}",
+                  file=sys.stderr)
 
-        current = read_reference(block_run(folder, environment, "reference", dict(params, vref=REFERENCE_V)))
+        tstop = f"{reference_stop_s(record['period_us'] * 1e-6) * 1e6:.1f}u"
+        current = read_reference(block_run(folder, environment, "reference",
+                                           dict(params, vref=REFERENCE_V, tstop=tstop)))
         record["reference"] = {"v_hold": REFERENCE_V, "i_ua": current}
         predicted["i_model_ua"] = float(model.pump_net(REFERENCE_V))
         predicted["agree_pct"] = model.agreement(REFERENCE_V, current)

@@ -2,8 +2,9 @@ model reference: net hold current settled at one hold level, hand-off held off b
 .include ../spice/esscoldstart.sp
 .include solar_cell.inc
 
-* vref is set by the model testbench
+* vref and tstop are set by the model testbench
 .param vref=1.5
+.param tstop=95u
 
 * CELL, TOP AND TEST
 Xcell vin 0 solar_cell tlight=1u tramp=10u
@@ -17,10 +18,12 @@ Rtest testsrc test 1k
 Vhold holdsrc 0 PWL(0 0 20u 0 40u {vref})
 Rhold holdsrc vhold 100
 
+.tran 5n {tstop} 0 uic
+
 .control
 set num_threads=1
 save i(Vhold) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
-tran 5n 210u 0 uic
+run
 echo "latch at start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 write reference.raw i(Vhold) v(xdut.phi1)

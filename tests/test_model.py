@@ -171,15 +171,18 @@ def test_missing_or_garbled_runs_fail(tmp_path):
         HoldModel.from_json(tmp_path / "model.json")
 
 
-def test_reference_reads_100_periods_from_70_us(tmp_path):
+def test_reference_reads_whole_periods_once_settled(tmp_path):
+    step = 0.05e-6
+    stop = model_bench.reference_stop_s(1e-6)
     rows = []
-    for k in range(0, 4001):
-        t = k * 0.05e-6
+    for k in range(0, int(stop / step) + 1):
+        t = k * step
         phase = (t * 1e6) % 1.0
-        current = 5e-6 if t >= 70e-6 else 20e-6
+        current = 5e-6 if t >= model_bench.REFERENCE_FROM_S else 20e-6
         rows.append([t, current, 0.6 if phase < 0.5 else 0.0])
     write_raw(tmp_path / "reference.raw", ["time", "i(vhold)", "xdut.phi1"], rows)
     assert model_bench.read_reference(tmp_path / "reference.raw") == pytest.approx(5.0, rel=1e-3)
-    write_raw(tmp_path / "short.raw", ["time", "i(vhold)", "xdut.phi1"], rows[:3000])
+    cut = int((model_bench.REFERENCE_FROM_S + 0.5 * model_bench.REFERENCE_PERIODS * 1e-6) / step)
+    write_raw(tmp_path / "short.raw", ["time", "i(vhold)", "xdut.phi1"], rows[:cut])
     with pytest.raises(model_bench.BenchError):
         model_bench.read_reference(tmp_path / "short.raw")

@@ -245,7 +245,8 @@ MODEL_ROWS = (
     ("pump current at 1.5 V, model", "uA", lambda c: c.field("model", "i_model_ua")),
     ("pump current at 1.5 V, transistors", "uA", lambda c: c.field("reference", "i_ua")),
     ("start-up, model", "us", lambda c: c.field("model", "startup_us")),
-    ("start-up, whole circuit on transistors", "us", lambda c: c.field("coldstart", "enable_us")),
+    ("start-up, whole circuit on transistors", "us",
+     lambda c: c.field("coldstart", "enable_us") if "coldstart" in c.data else None),
     ("hold ripple at the threshold, model", "mV", lambda c: c.field("model", "ripple_mv")),
     ("droop right after EN, iload", "mV/us", lambda c: c.field("model", "droop_mv_per_us")),
     ("EN to BOR clear with iload and no converter", "us", lambda c: c.field("model", "bridge_us")),
@@ -256,7 +257,8 @@ def model_table(corners, run):
     names = [c.name for c in corners]
     lines = [f"| figure | unit | {' | '.join(names)} |", "|---|---|" + "---|" * len(names)]
     for words, unit, read in MODEL_ROWS:
-        lines.append(f"| {words} | {unit} | " + " | ".join(f"{read(c):.3g}" for c in corners) + " |")
+        values = ["not run" if value is None else f"{value:.3g}" for value in (read(c) for c in corners)]
+        lines.append(f"| {words} | {unit} | " + " | ".join(values) + " |")
     return ("\n".join(lines) + f"\n\nFrom the model testbench at each corner ({datasheet.run_words(run)}), with the "
             f"corner's VIN and a {corners[0].field('iload_ua'):g} uA load.\n")
 

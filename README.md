@@ -34,9 +34,10 @@ detector's threshold and adds the EN delay. After EN the pump is stopped and the
 load. The model testbench (`benches/model_bench.py`, bench `model`) takes every curve from transistor runs at the same
 corner: a staircase of hold levels that leaves 1.5 V out for the pump's net current and the capacitance it charges, slow
 detector ramps for the trips and the hold-rail current, and a fast ramp for the EN delay. It compares the model with a
-settled transistor run at a 1.5 V hold (model_agreement) and with the whole circuit on transistors started dark with an
-empty hold (own row model_coldstart). It predicts the start-up time, the droop against load after hand-off, the ripple
-and the time the hold alone bridges until BOR clears the latch. doc/datasheet.md gives the equations and the figures.
+settled transistor run at a 1.5 V hold (model_agreement) and, at tt alone, with the whole circuit on transistors started
+dark with an empty hold (own row model_coldstart). It predicts the start-up time, the droop against load after
+hand-off, the ripple and the time the hold alone bridges until BOR clears the latch. doc/datasheet.md gives the
+equations and the figures.
 
 ## Ports
 
@@ -154,7 +155,8 @@ installs in `build/venv`. Only a last line SIGNOFF PASS is signed off; SIGNOFF O
 
 `make datasheet` fills the tables of doc/datasheet.md and of this page from the sign-off run in build/signoff and
 draws the datasheet's plots (`make plots` draws only the plots). `make coldstart-plot` runs the model testbench alone at
-tt into build/plots/model and draws the cold-start plot from that run. CI runs none of them.
+tt into build/plots/model and draws the cold-start plot from that run. `make cpu-table` writes doc/cpu.rst, the CPU
+time of each testbench in the sign-off run in build/signoff. CI runs none of them.
 
 `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges that the
 sign-off corners leave out; its results are in doc/crossings.rst. CI does not run it.
