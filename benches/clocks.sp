@@ -21,6 +21,7 @@ CwPHI2 phi2 0 100f
 
 .control
 set num_threads=1
+option klu
 save v(vin) v(phi1) v(phi2) v(xcell.open)
 tran 2n 30u 0 uic
 let start_phi1 = v(phi1)[0]

@@ -16,6 +16,7 @@ Bload vhold 0 I = {iload} * min(1, max(0, v(vhold) / 0.1))
 
 .control
 set num_threads=1
+option klu
 save v(vin) v(vhold) v(en) v(xdut.vsw) v(xdut.vpump) v(xdut.xhandoff.q) v(xdut.xhandoff.qb)
 run
 echo "latch at start:"

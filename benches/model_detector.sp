@@ -28,6 +28,7 @@ XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 
 .control
 set num_threads=1
+option klu
 save v(vh) v(det) v(bor) v(en) i(Vhold) i(Vunit) v(xho.q) v(xho.qb)
 tran 0.1u 2.2m uic
 echo "latch at start:"

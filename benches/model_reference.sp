@@ -22,6 +22,7 @@ Rhold holdsrc vhold 100
 
 .control
 set num_threads=1
+option klu
 save i(Vhold) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
 run
 echo "latch at start:"

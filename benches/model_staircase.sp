@@ -19,6 +19,7 @@ Rhold holdsrc vhold 100
 
 .control
 set num_threads=1
+option klu
 save v(holdsrc) i(Vhold) v(xdut.phi1) v(xdut.vsw) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
 tran 5n 284u 0 uic
 echo "latch at start:"
