@@ -2,8 +2,8 @@ CONFIG := signoff/esscoldstart.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup gmid layout layout-png run coldstart crossings datasheet plots coldstart-plot cpu-table test pytest \
-	signoff pending clean
+.PHONY: setup gmid layout layout-png run coldstart crossings power vin-min npn datasheet plots coldstart-plot cpu-table \
+	test pytest signoff pending clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -43,6 +43,19 @@ CROSSINGS := ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ss_low_rc,ff_high_r
 crossings: setup layout
 	signoff sim crossings/crossings.toml oscillator pump detector coldstart --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# EFFICIENCY POINT AND COLD-START VOLTAGE
+# Recorded in doc/power.rst and doc/datasheet.md; CI does not run them.
+power: setup layout
+	signoff sim sweeps/power.toml power --corner tt --schematic --at iload=2e-6 --at switches=1 -j 1 \
+		--out build/sweeps/power_schematic
+	signoff sim sweeps/power.toml power --corner tt --at iload=2e-6 -j 1 --out build/sweeps/power_extracted
+
+vin-min: setup layout
+	signoff sim sweeps/vin_min.toml vin_min --corner tt,ss,ff -j 3 --out build/sweeps/vin_min
+
+npn: setup
+	signoff sim sweeps/power.toml npn --corner tt,ss,ff --at temp=0,27,70 -j 3 --out build/sweeps/npn
 
 # DATASHEET
 # Tables and plots come from the sign-off run in build/signoff; CI does not make them.
