@@ -9,7 +9,7 @@ Xq collector base 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00
 set num_threads=1
 dc Vbase 0.2 0.56 0.002
 let ic_a = -i(Vcollector)
-foreach millivolts 300 364 400 450 502 507
+foreach millivolts 300 382 400 450 487 509
   let bias = $millivolts / 1000
   meas dc ic_at find ic_a at=$&bias
   let ic_pa = 1e12 * ic_at

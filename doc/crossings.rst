@@ -51,9 +51,9 @@ are run at those conditions on each crossing's devices and passives.
 Results
 -------
 
-From `make crossings` of 2026-12-22 on commit 4cd07ae (extracted pump, the other blocks as schematics). Every block works
-at every crossing: the whole circuit hands off at each, the oscillator starts within 1.2 us, and the detector keeps its
-window.
+From `make crossings` of 2026-12-23 on commit 07b7ac5 (extracted pump with its 12 um last stage, the other blocks as
+schematics with their wire estimates). Every block works at every crossing: the whole circuit hands off at each, the
+oscillator starts within 1.1 us, and the detector keeps its window.
 
 .. list-table::
    :header-rows: 1
@@ -73,67 +73,67 @@ window.
      - 1
      - 1
    * - pump delivery (uA)
-     - 9.08
-     - 17.04
-     - 7.79
-     - 12.34
-     - 4.32
-     - 7.32
+     - 9.21
+     - 17.30
+     - 8.20
+     - 12.67
+     - 4.40
+     - 7.68
    * - forward body bias (mV)
-     - 237
-     - **502**
-     - 268
-     - **507**
-     - 209
-     - 276
+     - 238
+     - **487**
+     - 285
+     - **509**
+     - 201
+     - 277
    * - body-junction charge (%)
-     - 0.0018
-     - 0.052
+     - 0.0016
+     - 0.040
      - 0.0003
      - 0.0005
      - 0.0007
      - 0.0010
    * - disconnect drop (mV)
-     - 7.9
-     - **14.8**
-     - 4.8
-     - 7.8
-     - 3.2
-     - 5.6
+     - 8.2
+     - **15.2**
+     - 5.2
+     - 8.1
+     - 3.3
+     - 6.0
    * - oscillator core current (uA)
-     - 1.12
-     - 1.39
-     - 1.22
-     - 1.44
-     - 0.73
-     - 2.08
+     - 1.15
+     - 1.43
+     - 1.26
+     - 1.47
+     - 0.75
+     - 2.10
    * - oscillator start (us)
-     - 0.46
+     - 0.79
+     - 0.56
+     - 0.74
      - 1.02
-     - 0.87
-     - 0.72
-     - 1.13
-     - 1.16
+     - 0.64
+     - 1.02
    * - clock frequency (MHz)
-     - 1.45
-     - 1.14
-     - 1.45
-     - 1.04
-     - 1.06
-     - 1.07
+     - 1.47
+     - 1.16
+     - 1.47
+     - 1.05
+     - 1.08
+     - 1.08
    * - rising threshold (V)
      - 1.622
      - 1.621
-     - 1.584
      - 1.582
-     - 1.645
+     - 1.584
+     - 1.647
      - 1.562
    * - hysteresis (mV)
      - 78
      - 78
-     - 80
-     - 80
-     - 109
+     - 81
+     - 82
+     - 111
      - 69
    * - detector current (nA)
      - 76
@@ -150,26 +150,39 @@ window.
      - 4.3
      - 0.1
 
-The VIN current after enable, at 70 C on each crossing's devices, reads at most 188.6 nA over the first 20 us
-(ff_cold_low and ff_cold_high at VIN 0.8 V, which are the ff devices at 70 C) and at most 179.7 nA over the last 10 us of
-200 us. The stretch row at VIN 0.45 V gives no hand-off at any crossing, as at the sign-off corners.
+The VIN current after enable, at 70 C on each crossing's devices, reads at most 188.1 nA over the first 20 us
+(ff_cold_low and ff_cold_high at VIN 0.8 V, which are the ff devices at 70 C) and at most 178.7 nA over the last 10 us of
+200 us. At VIN 0.45 V the whole circuit hands off at ff_high_rc (88.6 us) and at no other crossing.
 
 Misses
 ------
 
-- Forward body bias at VIN 0.8 V (502 and 507 mV against the 300 mV of the own row pump_forward_bias). The row is
+- Forward body bias at VIN 0.8 V (487 and 509 mV against the 300 mV of the own row pump_forward_bias). The row is
   defined at the delivery point with VIN 0.6 V. At VIN 0.8 V the same 1.95 V hold lies far below the pump's open-circuit
   level, the pump delivers 12 to 17 uA, and each conducting switch forward-biases its body by its larger drop. The body
-  charge stays at 0.05 % of the pumped charge or less, so the loss is negligible, but the bias lies outside the kit's
-  model range, which also touches the figures of every run at VIN 0.8 V. Listed in signoff/pending.
-- Disconnect drop at ss_hot_high (14.8 mV against the 10 mV of the own row disconnect_drop). The drop follows the
-  delivered current, here 17 uA against 4.7 uA at the ss corner, so the pump still delivers almost seven times the
+  charge stays at 0.04 % of the pumped charge or less, but the bias lies outside the kit's model range, which also
+  touches the figures of every run at VIN 0.8 V. Listed in signoff/pending.
+- The same bias also turns on the vertical NPN under each pump NMOS: its n+ drain on the flying node is the emitter,
+  the p-well the base and the deep n-well on the stage output the collector, so collector current flows from the stage
+  output back into the flying node. `make npn` sweeps the kit's sky130_fd_pr__npn_05v5 (W1L1, 1 um2 of emitter) with
+  the collector at VIN above the base. Per um2 it passes 5.73 nA at 487 mV and 70 C (ss), 35.4 pA at 509 mV and 0 C
+  (ff), and 5.34 pA at 382 mV and 27 C (tt, the bias with a 1.5 V hold). We scale by the drawn drain of 23.2 um2 and
+  take the worst bias of any pump junction as if it sat on an NMOS drain for the whole period, which bounds the current
+  from above: 133 nA at ss_hot_high (0.8 % of the 17.3 uA delivered), 0.82 nA at ff_cold_high (0.006 % of 12.7 uA) and
+  0.12 nA at tt with the hold at 1.5 V (0.001 % of 9.8 uA). The bias lasts only part of each edge, so the mean is lower
+  still.
+- Disconnect drop at ss_hot_high (15.2 mV against the 10 mV of the own row disconnect_drop). The drop follows the
+  delivered current, here 17.3 uA against 4.6 uA at the ss corner, so the pump still delivers almost seven times the
   specification's minimum. Listed in signoff/pending.
-- Oscillator core current at ff_high_rc (2.08 uA against 1.5 uA). The specification holds this row at typical alone, and
+- Oscillator core current at ff_high_rc (2.10 uA against 1.5 uA). The specification holds this row at typical alone, and
   the ff corner itself reads 2.46 uA, so the crossing adds nothing new. Not listed.
 
-Earlier run
------------
+Earlier runs
+------------
+
+The run of 2026-12-22 on commit 4cd07ae, before the last pump stage was narrowed and the pump redrawn, read the same
+picture: forward body bias of 502 and 507 mV at ss_hot_high and ff_cold_high, a disconnect drop of 14.8 mV at
+ss_hot_high, and no hand-off from VIN 0.45 V at any crossing.
 
 The same crossings run on the first cut, before the output disconnect and the new tap chain, found two faults that are
 now mended: the pump testbench stopped with "Timestep too small" at ff_cold_low (the ps2dn card on a stage output below

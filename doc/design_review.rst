@@ -190,6 +190,16 @@ Review of the first cut
      - minor
      - Every figure in the results table comes from the one run that the table names.
      - README
+   * - RV-7
+     - The pending rows on forward body bias (502 and 507 mV at the VIN 0.8 V crossings, 364 mV at tt with a 1.5 V hold)
+       judge only the junction's charge. The NMOS drain, its p-well and its deep n-well form a vertical NPN, and
+       forward-biased by 0.5 V it returns collector current from the stage output to the flying node.
+     - minor
+     - The kit's sky130_fd_pr__npn_05v5 is swept per um2 of emitter (`make npn`) and scaled to the drawn 23.2 um2
+       drain, at the worst bias of any pump junction held for the whole period. On the redrawn pump the biases read 487,
+       509 and 382 mV, and the bound is 133 nA at ss_hot_high (0.8 % of the delivery), 0.82 nA at ff_cold_high and
+       0.12 nA at tt. The pending rows state it.
+     - doc/crossings.rst, section Misses; the pending rows on forward bias
    * - RV-8
      - ff, 0 C, VIN 0.8 V, TEST raised at 6 ms, with a 1 us step limit while the clocks run: the oscillator's NAND stack
        nodes carry only their junctions (about 0.2 fF), and stack1 reads 61.3 V and stack2 41.5 V, with several hundred
@@ -212,6 +222,15 @@ Review of the first cut
        1.49 V (77 %). The pump never reaches a 4.0 V hold, so the disconnect is already off when the cell goes dark and
        the window does not test the case that the condition guards. The condition stays in the pin table.
      - dark_test_ratings, 79.99 % at ff, 0 C, VIN 0.8 V
+   * - RV-10
+     - The whole `.ci/run` took about 150 CPU minutes, 44 of them in osc_gap_mismatch's 90 runs of the clocks testbench
+       and 27 in the model fault's rerun of the model testbench at three corners. A later machine may have 2 cores.
+     - minor
+     - The clocks testbench brings the cell and hold up in 1 us and reads its window from 24 to 30 us, once the pump has
+       filled its flying caps (the old window at 25 us still caught the fill at ss). The model testbench uses 28 us
+       staircase levels and a 30-period reference from 55 us, and runs the transistor cold start only at tt, where
+       model_coldstart reads it. Both use the KLU solver. Rows, samples, corners and measures are unchanged.
+     - doc/cpu.rst, the CPU time of each testbench in the CI run that the README names
 
 The RV-8 run is a copy of the stopped testbench's run deck with its step guards taken out and its end at 6.2 ms, run by
 ngspice at ff, 0 C, VIN 0.8 V, once with the wire loads of 2603909 and once with the new ones. In the stopped testbench

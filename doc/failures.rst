@@ -254,7 +254,10 @@ Phase and branch coupling in the first drawn pump
 
 With 3 um met2 phase lines under the capacitor arrays, PHI1 to PHI2 coupling was 816 fF, and 3 um met5 top-plate straps
 coupled the two branches by 201 fF. The phase lines are now 1 um wide (447 fF) and the straps 1.6 um, the met5 minimum
-(154 fF), which raised delivery at ss from 4.47 to 4.54 uA on the extracted pump.
+(154 fF), which raised delivery at ss from 4.47 to 4.54 uA on the extracted pump. The second drawing runs 0.5 um phase
+lines in the gaps between the columns and the straps in the gaps between the rows, so that neither crosses a plate of
+the other branch: 107 fF between the phases and 47 fF between the branches of a stage. The capm.11 spacing to the plates
+widened the column gap from 2 to 3 um and the cell from 572 to 584 um.
 
 Model start-up 11 % short of the whole circuit at tt
 ----------------------------------------------------
@@ -268,3 +271,66 @@ within 0.6 us. Above it the pump's internal nodes follow the hold, and their sto
 the capacitance at each level from the charge that each staircase step takes beyond the settled currents, and the EN
 delay from a fast ramp in the detector run. It then read 51.0 us against 51.0 us at tt, 109.8 against 113.4 us at ss and
 39.9 against 39.7 us at ff (the same command at tt, ss and ff after the fix).
+
+Last pump stage drained the hold in the non-overlap gap
+-------------------------------------------------------
+
+At the efficiency point the cell drew 21.0 uA on the schematic pump where an ideal pump needs 10.5 uA (power testbench,
+`make power` with the pump of 2603909). The output stages' crossing current was only 0.12 uA. The switches' channel
+currents showed the loss: in the non-overlap gap both flying nodes of a stage are low and both of its PMOS conduct. In the
+first three stages their drains are the next stage's input, which the next stage's NMOS isolate in the gap, so the flow
+stops. In the last stage the drain is the hold, and the two 48 um PMOS passed 7.2 uA backward, which the phases then
+pumped up again. A gap is needed, because an overlap would discharge the first stage into VIN in the same way. The last
+stage is now its own cell, ess_pump_last, with 12 um PMOS. The power testbench on the schematic then read 17.7 uA and a
+2.677 V hold, against 21.0 uA and 2.656 V.
+
+We swept the width with the pump testbench at ss on the schematic: 48, 16, 12, 8 and 4 um gave 4.74, 4.62, 4.55, 4.41
+and 4.15 uA of delivery and 226, 208, 236, 291 and 370 mV of forward body bias. Below 12 um the last stage's drain
+junction is driven forward by the part of the charge that the narrow PMOS can't pass in time, so 12 um keeps the own row
+pump_forward_bias clear of its 300 mV. The narrower stage also starts better from a low cell: at VIN 0.45 V into a 1.62 V
+hold it delivers 0.35 uA against 0.15 uA (pump testbench, tt, schematic).
+
+Efficiency at 2 uA short of 50 %
+--------------------------------
+
+The stretch row asks for 50 % at tt with 2 uA of load. With the hold near 2.65 V that allows at most 17.9 uA from the
+cell. Each attempt is read with the power testbench (table in Power at the efficiency point) and the efficiency
+testbench (`signoff sim signoff/esscoldstart.toml efficiency --corner tt`).
+
+- Narrower PMOS in the last pump stage (kept), as in the section above: 21.0 to 17.7 uA on the schematic.
+- Pump redrawn with less phase-to-phase and branch-to-branch capacitance (kept): the drawn wiring's share of the cell
+  current fell from 2.98 to 2.61 uA. With the oscillator's new wire estimates, which raise f from 1.415 to 1.436 MHz,
+  the efficiency testbench reads 43.25 % (12.28 uW in, hold 2.650 V), against 36.84 % on 2603909.
+- Ring 1.2 times slower, with bias legs of 336 um in place of 280 um (not kept): f fell from 1.415 to 1.200 MHz, and
+  the schematic drew 16.49 uA with a 2.650 V hold against 17.71 uA and 2.677 V. With the drawn wiring that is about 46 %.
+  The pump's delivery at ss fell from 4.55 to 4.15 uA on the schematic, and a stretch row may not take a binding row's
+  margin.
+
+What is left scales with f. On the schematic the output stages carry 6.5 uA beyond the ideal drive, which holds the last
+stage's remaining backward charge and the charge on the switches' gates and junctions and on the lines, and the drawn
+wiring adds 2.6 uA, mostly MIM bottom plates. Charge sharing between PHI1 and PHI2 early in the gap would return about
+half of the capacitive part, about 3 uA by our estimate, which is close to what the row needs. It changes the
+oscillator's output stages and the meaning of the gap row (the phases then meet at half swing), so it is an architecture
+change with its own review, and we did not build it. The row stays unmet at 43.25 %.
+
+No cold start from 0.45 V at tt
+-------------------------------
+
+The stretch row asks the whole circuit to hand off from VIN 0.45 V at tt, 27 C. The pump must then give about 2 uA
+into a 1.62 V hold (1 uA of load, the detector and margin). Each attempt is read with the pump testbench at tt, VIN
+0.45 V and a 1.62 V hold on the schematic (`signoff sim signoff/esscoldstart.toml pump --corner tt --schematic --at
+vdd=0.45 --at vhold=1.62`), and the last with the coldstart testbench.
+
+- Narrower PMOS in the last stage (kept): 0.15 to 0.35 uA.
+- Stages 1 to 3 with NMOS of 150 um and PMOS of 90 um, 4.9 % of the flying capacitance in gate load (not kept): 0.19 uA
+  at 0.45 V, though 3.52 against 3.38 uA at 0.5 V.
+- Output stages and their buffers twice as wide (not kept): -0.06 uA at 0.45 V and 3.97 uA at 0.5 V.
+- Ring at a third of its frequency, bias legs of 840 um (not kept): the coldstart testbench at tt, VIN 0.45 V still gives
+  no hand-off at 27 C, and at 70 C it hands off at 96 us against 108 us.
+
+At 0.45 V the pump's output resistance is about 1.8 Mohm, against 0.25 Mohm for 4 / (f C), so the switches, not f C,
+limit it. Each switch works at |VGS| = VIN in weak inversion. We take the loss from wider switches and stronger phases to
+be backward charge during the edges and the gap, which grows with them, but we did not separate it in these runs. Gate
+drive above VIN (a bootstrapped or
+auxiliary-phase switch) would change the pump's architecture. The row stays unmet, and the datasheet gives the lowest
+start voltage that `make vin-min` finds.

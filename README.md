@@ -22,7 +22,7 @@ One subcircuit a file in `spice/`, sized from gm/ID tables that `make gmid` gene
 | block | ports | supply | content |
 |---|---|---|---|
 | ess_osc | VDD VDRV PHI1 PHI2 VSS | VSW | 7-stage current-starved ring on a weak-inversion beta-multiplier bias with start-up, non-overlap gates, tapered buffers (output stages on VDRV) |
-| ess_pump | VIN PHI1 PHI2 OUT1 OUT2 OUT3 VOUT VSS | VSW | 4 cross-coupled stages x 2 branches, 8 x (30 x 30 um) MIM per flying cap; drawn in `layout/`. OUT1 to OUT3 bring out the stage outputs for the well junctions, which ess_pump_wells holds one level up |
+| ess_pump | VIN PHI1 PHI2 OUT1 OUT2 OUT3 VOUT VSS | VSW | 4 cross-coupled stages x 2 branches, 8 x (30 x 30 um) MIM per flying cap, the last stage (ess_pump_last) with 12 um PMOS so that the non-overlap gap drains little of the hold; drawn in `layout/`. OUT1 to OUT3 bring out the stage outputs for the well junctions, which ess_pump_wells holds one level up |
 | ess_det | VH DET BOR VSS | VHOLD | MIM divider with two taps and a DC path of five LVT PMOS at the same ratio, NMOS-input Schmitts (g5v0d10v5) |
 | ess_handoff | VH VIN VSW VPUMP DET BOR TEST EN VSS | VHOLD, VIN | latch cleared by BOR or TEST, level shift, VIN switch with well bias, VSW clamp once EN is up, EN delay and driver, pump output disconnect (g5v0d10v5, W/L 30) with comparator-gated gate and switched n-well |
 | esscoldstart | VIN VHOLD TEST EN VSS | | top level: the four blocks, the pump's well junctions, the 200 pF hold capacitor, VSW decoupling, wire loads |
@@ -135,7 +135,9 @@ named in the configuration, which must fail.
 
 The pump core is drawn by `layout/ess_pump.py` (gdstk): four stages in a row, each with a 4 x 4 array of 30 x 30 um MIM
 units whose A and B branches are interleaved in an ABBA / BAAB pattern, each NMOS (8 fingers of 10 um) in its own deep
-n-well with its ring, the PMOS of a stage in one n-well, and a VSS substrate ring. `make layout` writes
+n-well with its ring, the PMOS of a stage in one n-well (8 fingers of 6 um, of 1.5 um in the last stage), and a VSS
+substrate ring. The phase lines run in the gaps between the columns and the top-plate straps in the gaps between the
+rows, so neither crosses a plate of the other branch. `make layout` writes
 `build/gds/ess_pump.gds` (never committed) and `make layout-png` draws `doc/ess_pump_layout.png`. The configuration
 `signoff/ess_pump.toml` holds the drawn pump to zero DRC errors in the kit's KLayout deck and in Magic's full rules and to
 an LVS match in netgen, and simulates the extracted netlist (capacitance only). Every testbench of the whole circuit uses
@@ -159,7 +161,10 @@ tt into build/plots/model and draws the cold-start plot from that run. `make cpu
 time of each testbench in the sign-off run in build/signoff. CI runs none of them.
 
 `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges that the
-sign-off corners leave out; its results are in doc/crossings.rst. CI does not run it.
+sign-off corners leave out; its results are in doc/crossings.rst. `make power` splits the cell's current at the
+efficiency point (doc/power.rst), `make vin-min` finds the lowest cell voltage of a cold start at tt, ss and ff by
+bisection (doc/datasheet.md), and `make npn` sweeps the kit's vertical NPN for the forward-bias estimate in
+doc/crossings.rst. Their configurations are in `sweeps/`. CI runs none of them.
 
 ## Layout of the repository
 
@@ -171,6 +176,7 @@ sign-off corners leave out; its results are in doc/crossings.rst. CI does not ru
 | benches/ | ngspice testbenches, the pump testbench's probe script, the model testbench and the solar cell model |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings |
+| sweeps/ | the configurations of the power, cold-start voltage and NPN runs |
 | tools/ | gm/ID tables (`gmid.py`), terminal-pair stress measurement (`stress.py`), datasheet tables (`datasheet.py`) and plots (`plots.py`) |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet, design review, design failures, crossings, layout picture and plots |
+| doc/ | datasheet, design review, design failures, crossings, power at the efficiency point, CPU time of CI, layout picture and plots |
