@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn. The reviewers had the specif
 concrete cases at the worst corner by hand from the kit's model cards, and reported only faults they could show. Nothing
 was simulated in the review. The first table holds the first review and the second the cases of a later reading of the
 same plan. The third holds the review of the first cut, whose cases come from its simulations, and the fourth the reading
-of the stopped-pump change that followed. Each fix is in the design or its benches, and no limit of the specification was
-eased.
+of the stopped-pump change that followed. RV-7 to RV-10 come from a review of the complete design, with their runs. The
+last table gives every binding row before and after the changes made for the stretch rows. Each fix is in the design or
+its benches, and no limit of the specification was eased.
 
 First review
 ------------
@@ -229,7 +230,8 @@ Review of the first cut
      - The clocks testbench brings the cell and hold up in 1 us and reads its window from 24 to 30 us, once the pump has
        filled its flying caps (the old window at 25 us still caught the fill at ss). The model testbench uses 28 us
        staircase levels and a 30-period reference from 55 us, and runs the transistor cold start only at tt, where
-       model_coldstart reads it. Both use the KLU solver. Rows, samples, corners and measures are unchanged.
+       model_coldstart reads it. Both use the KLU solver. Rows, samples, corners and measures are unchanged. The CI run of
+       e64393d took 106.3 CPU minutes in all.
      - doc/cpu.rst, the CPU time of each testbench in the CI run that the README names
 
 The RV-8 run is a copy of the stopped testbench's run deck with its step guards taken out and its end at 6.2 ms, run by
@@ -344,3 +346,79 @@ Review of the stopped-pump change
      - minor
      - W/L 30, and the start-up cost measured as a share of the whole cold start.
      - disconnect_startup_cost at ss; disconnect_drop at every corner
+
+Changes for the stretch rows
+----------------------------
+
+Three changes went in while we worked on the stretch rows: the last pump stage with 12 um PMOS (Design failures,
+section Last pump stage drained the hold in the non-overlap gap), the pump redrawn with its phase lines and straps in
+the gaps between the capacitor units, and the wire estimates of RV-8. The charge sharing between the phases that the
+plan names was not built (Design failures, section Efficiency at 2 uA short of 50 %), so no new block, port or mode
+needed a reading of its own. The table gives the worst figure of every binding row, and of the own rows that the
+changes touch, before (CI run of 7bf0cbb, whose blocks are those of 2603909) and after (CI run of e64393d). Every row
+stays met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Row
+     - Before
+     - After
+   * - function_tt, function
+     - 1
+     - 1
+   * - quiescent, nA
+     - 188.6
+     - 188.1
+   * - ratings, %
+     - 89.24
+     - 89.24
+   * - pump_delivery, uA
+     - 4.548
+     - 4.599
+   * - osc_current, uA
+     - 1.102
+     - 1.135
+   * - osc_startup, us
+     - 1.542
+     - 0.888
+   * - det_threshold, V
+     - 1.562
+     - 1.562
+   * - det_threshold_mismatch, V
+     - 1.517
+     - 1.520
+   * - det_hysteresis, mV
+     - 69.47
+     - 68.05
+   * - det_hysteresis_mismatch, mV
+     - 61.11
+     - 61.11
+   * - det_current, nA
+     - 172.6
+     - 172.6
+   * - startup, us
+     - 109.8
+     - 109.7
+   * - model_agreement, %
+     - 1.851
+     - 1.700
+   * - quiescent_late (own), nA
+     - 179.7
+     - 178.7
+   * - pump_forward_bias (own), mV
+     - 269.2
+     - 273.1
+   * - osc_gap_mismatch (own), ns
+     - 5.990
+     - 7.540
+   * - disconnect_drop (own), mV
+     - 5.911
+     - 6.383
+   * - stretch_efficiency, %
+     - 36.84
+     - 43.25
+   * - stretch_vin_045
+     - 0
+     - 0
