@@ -67,7 +67,7 @@ Vswitches switches 0 {switches}
 .control
 set num_threads=1
 save v(vin) v(xcell.open) v(vsw) v(vhold) v(phi1) i(Vcore) i(Vdrv) i(Vpump) i(Vout) v(xhandoff.q) v(xhandoff.qb) v(en)
-save v(vpump) v(vout) v(xhandoff.dg) v(switches)
+save v(vpump) v(vout) v(switches)
 * Channel currents of the oscillator's PMOS, which carry all of its VDD current: bias and start-up,
 * ring, clock and non-overlap gates, pre-drivers. ngspice gives each channel current as a magnitude.
 save @m.xosc.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -213,26 +213,21 @@ echo "disconnect_drop_mv = $&disconnect_drop_mv"
 * Each switch passes iout forward a period, so its mean channel current beyond iout / 2 is
 * twice the charge that it passes backward.
 if v(switches)[0] > 0.5
-  let channel = 0
-  foreach k 1 2 3 4
-    let channel = channel + @m.xpump.xstage{$k}.xmna.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xpump.xstage{$k}.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]
-    let channel = channel + @m.xpump.xstage{$k}.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpump.xstage{$k}.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
-  end
-  let channel_a = -1
-  meas tran channel_a avg channel from=$from_s to=$to_s
-  let ibackward_ua = 0.5e6 * (channel_a - 8 * out_a)
-  echo "ibackward_ua = $&ibackward_ua"
+  let ibackward_ua = 0
+  let stage_a = -1
   foreach k 1 2 3 4
     let stage = @m.xpump.xstage{$k}.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpump.xstage{$k}.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
-    let stage_a = -1
     meas tran stage_a avg stage from=$from_s to=$to_s
     let backward_ua = 0.5e6 * (stage_a - out_a)
+    let ibackward_ua = ibackward_ua + backward_ua
     echo "ibackward_p{$k}_ua = $&backward_ua"
     let stage = @m.xpump.xstage{$k}.xmna.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xpump.xstage{$k}.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]
     meas tran stage_a avg stage from=$from_s to=$to_s
     let backward_ua = 0.5e6 * (stage_a - out_a)
+    let ibackward_ua = ibackward_ua + backward_ua
     echo "ibackward_n{$k}_ua = $&backward_ua"
   end
+  echo "ibackward_ua = $&ibackward_ua"
 end
 .endc
 .end

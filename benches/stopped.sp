@@ -1,13 +1,12 @@
 esscoldstart stopped pump: hold kept at 4.0 V after a hand-off at the threshold, then TEST raised again, then the cell dark
 .include ../spice/esscoldstart.sp
+.include solar_cell.inc
 
 .param traise=6m tdark=6.2m
 
 * CELL AND TOP
-* The shared cell model has no dark edge, so the cell is written out here: 200 ohm, lit at 1 us,
-* dark from tdark with TEST still high.
-Vcell open 0 PWL(0 0 1u 0 11u {vdd} {tdark} {vdd} {tdark+10u} 0)
-Rcell open vin 200
+* dark from tdark with TEST still high
+Xcell vin 0 solar_cell tlight=1u tramp=10u tdark={tdark}
 Xdut vin vhold test en 0 esscoldstart
 Cen en 0 1p
 
