@@ -231,7 +231,8 @@ Review of the first cut
        filled its flying caps (the old window at 25 us still caught the fill at ss). The model testbench uses 28 us
        staircase levels and a 30-period reference from 55 us, and runs the transistor cold start only at tt, where
        model_coldstart reads it. Both use the KLU solver. Rows, samples, corners and measures are unchanged. The CI run of
-       e64393d took 106.3 CPU minutes in all.
+       e64393d took 106.3 CPU minutes in all, and a later run of 702ef8e with the same figures 136.2, every testbench
+       25 to 45 % slower on a busier host. The budget is not held with margin, which signoff/pending lists.
      - doc/cpu.rst, the CPU time of each testbench in the CI run that the README names
 
 The RV-8 run is a copy of the stopped testbench's run deck with its step guards taken out and its end at 6.2 ms, run by

@@ -107,8 +107,11 @@ model, which starts the hold's fall at the threshold rather than at the level re
 69 us. Note that the quiescent window of the specification still reads a negative VIN current at tt (-20.8 nA) and at
 ss, 70 C (-23.0 nA): the switch's well is settling after EN and returns charge to the cell. The own row quiescent_late
 reads the leakage that stays. doc/cpu.rst gives each testbench's CPU time in this run, 106.3 CPU minutes in all (the
-unit tests before it take under a minute). The crossings of the specification's ranges are in doc/crossings.rst, and
-every figure still unmet is listed in `signoff/pending`, which the tests print.
+unit tests before it take under a minute). A later clean-clone run of 702ef8e, whose changes leave every figure the
+same, was green in 1578 s and counted 136.2 CPU minutes, with every testbench 25 to 45 % slower. The count is wall time
+per run folder, so it follows the load on the host, and the 120-minute budget is not held with margin (listed in
+`signoff/pending`). The crossings of the specification's ranges are in doc/crossings.rst, and every figure still unmet
+is listed in `signoff/pending`, which the tests print.
 
 Both stretch rows are still missed. The efficiency at 2 uA reads 43.25 % (36.84 % before the last pump stage was
 narrowed and the pump redrawn), and doc/power.rst shows where the cell's current goes. The lowest cell voltage of a cold
