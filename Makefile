@@ -1,4 +1,7 @@
 CONFIG := signoff/esscoldstart.toml
+# Sign-off runs four simulations at a time: eight at once on this host counted about an eighth more
+# CPU time in the kernel's count of the whole CI run (150.7 against 133.0 minutes).
+JOBS := 4
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -41,7 +44,7 @@ coldstart: run
 CROSSINGS := ss_hot_low,ss_hot_high,ff_cold_low,ff_cold_high,ss_low_rc,ff_high_rc
 
 crossings: setup layout
-	signoff sim crossings/crossings.toml oscillator pump detector coldstart --corner $(CROSSINGS) --samples 0 \
+	signoff sim crossings/crossings.toml oscillator clocks pump detector coldstart --corner $(CROSSINGS) --samples 0 \
 		--out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # EFFICIENCY POINT AND COLD-START VOLTAGE
@@ -52,7 +55,7 @@ power: setup layout
 	signoff sim sweeps/power.toml power --corner tt --at iload=2e-6 -j 1 --out build/sweeps/power_extracted
 
 vin-min: setup layout
-	signoff sim sweeps/vin_min.toml vin_min --corner tt,ss,ff -j 3 --out build/sweeps/vin_min
+	signoff sim sweeps/vin_min.toml vin_min vin_min_lower --corner tt,ss,ff -j 3 --out build/sweeps/vin_min
 
 npn: setup
 	signoff sim sweeps/power.toml npn --corner tt,ss,ff --at temp=0,27,70 -j 3 --out build/sweeps/npn
@@ -82,8 +85,8 @@ pytest: setup layout
 	python3 -m pytest -q tests
 
 signoff: setup layout
-	signoff run $(CONFIG); status=$$?; \
-	signoff run signoff/ess_pump.toml || status=1; \
+	signoff run -j $(JOBS) $(CONFIG); status=$$?; \
+	signoff run -j $(JOBS) signoff/ess_pump.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:

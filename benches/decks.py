@@ -7,19 +7,20 @@ class DeckError(Exception):
     pass
 
 
-def deck_text(path, environment, params, includes=()):
-    """A testbench with the sign-off header and netlist, its includes absolute and its .param lines set."""
+def deck_text(path, environment, params, lines=()):
+    """A testbench with the sign-off header and netlist, its includes absolute, its .param lines set and
+    any extra netlist lines (such as a strap tie) added."""
     path = Path(path)
     text = path.read_text().splitlines()
-    lines = [text[0], f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
-    lines += [f".include {Path(block).resolve()}" for block in includes]
+    deck = [text[0], f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
+    deck += list(lines)
     body = text[1:]
     declared = set()
     for line in body:
         found = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
         if found:
             declared.add(found.group(1).lower())
-    lines += [f".param {name}={value}" for name, value in params.items() if name not in declared]
+    deck += [f".param {name}={value}" for name, value in params.items() if name not in declared]
     for line in body:
         include = re.match(r"(?i)\.include\s+(\S+)", line)
         param = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
@@ -27,8 +28,8 @@ def deck_text(path, environment, params, includes=()):
             line = f".include {(path.parent / include.group(1)).resolve()}"
         elif param and param.group(1).lower() in params:
             line = f".param {param.group(1)}={params[param.group(1).lower()]}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+        deck.append(line)
+    return "\n".join(deck) + "\n"
 
 
 def simulate(folder, name, text, raw=None):

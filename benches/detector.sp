@@ -1,51 +1,10 @@
 detector and hand-off: hold ramps, forced-set start and tap recovery
-.include solar_cell.inc
-
-* hold waveform, latch start state and tap start charge for each run
-.param h0=0 h1=2.0 h2=0.5 h3=2.0 t1=1m t2=2m t3=3m
-.param qset=0 tapb0=0 tapd0=0 ileak=0 up0=0 pb0=0 tmark=1
-
-* SUPPLIES
-Xcell vin 0 solar_cell tlight=1u tramp=10u
-Vhold hsrc 0 PWL(0 {h0} {t1} {h1} {t2} {h2} {t3} {h3})
-Rhold hsrc vh 100
-
-* DEVICE UNDER TEST
-Xdet vh det bor 0 ess_det
-Xho vh vin vsw vh det bor test en 0 ess_handoff
-
-* LOADS
-* Stand-in for the oscillator and pump: about 20 uA at 0.6 V and the VSW decoupling. The real
-* load is in the whole-circuit testbench.
-Xrload vsw 0 0 sky130_fd_pr__res_high_po W=0.35 L=33
-XCvsw1 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
-XCvsw2 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=67 L=67 MF=1
-XCen en 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-CwDET det 0 10f
-CwBOR bor 0 10f
-CwTEST test 0 20f
-* tap leak for the recovery run
-Ileakb xdet.tapb 0 {ileak}
-Ileakd xdet.tapd 0 {ileak}
-* Step marks only, driving nothing. Each corner is a breakpoint, so from tmark on the 500 ms run
-* steps about as finely as the first run while the hold ramps through the trip.
-Vmark mark 0 PULSE(0 1 {tmark} 1u 1u 1u 4u)
-
-* START STATE
-* Zero for the ramps. The later runs start the detector settled with DET low and BOR released
-* (up0 is the hold level, pb0 the bias node) and the latch set or clear (qset).
-.ic v(vh)={h0} v(xdet.tapb)={tapb0} v(xdet.tapd)={tapd0}
-.ic v(xdet.ntap1)={0.8*h0} v(xdet.ntap4)={0.2*h0}
-.ic v(xdet.pb)={pb0} v(xdet.xd)={up0} v(xdet.zd)=0 v(xdet.dd)={up0} v(det)=0 v(xdet.hd)={up0}
-.ic v(xdet.xb)=0 v(xdet.zb)={up0} v(xdet.bb)=0 v(bor)={up0} v(xdet.hb)={up0}
-.ic v(xdet.ba)={up0} v(xdet.bgb)=0 v(xdet.bg)={up0}
-.ic v(xho.pb)={pb0} v(xho.xt)={up0} v(xho.clrt)=0 v(xho.clrb)=0
-.ic v(xho.q)={qset} v(xho.q1)={qset} v(xho.q2)={qset} v(xho.qb)=0
-.ic v(xho.qd)=0 v(xho.ed)={qset} v(xho.eb)=0 v(en)={qset}
+.include detector.inc
 
 .control
 set num_threads=1
-save v(vh) v(det) v(bor) v(en) v(vin) v(xho.g) v(xho.q) v(xho.qb) i(Vhold) v(xdet.tapb) v(xdet.tapd)
+option klu
+save v(vh) v(det) v(bor) v(en) v(vin) v(xho.g) v(xho.q) v(xho.qb) i(Vhold) v(xdet.tapb) v(xdet.tapl) v(xdet.tapd)
 
 * RAMPS
 tran 1u 3m uic
@@ -102,6 +61,7 @@ alterparam qset=1.1
 alterparam up0=1.1
 alterparam pb0=0.2
 alterparam tapb0=0.66
+alterparam tapl0=0.528
 alterparam tapd0=0.44
 reset
 tran 1u 1m uic
@@ -123,7 +83,7 @@ print forced_clear
 destroy all
 
 * TAP RECOVERY
-* Both taps start 0.4 V below their ratio with 10 fA drawn from each; the error is read after 500 ms.
+* The taps start 0.4 V below their ratio with 10 fA drawn from each; the error is read after 500 ms.
 * The hold then ramps on at the slope of the first run, so the threshold can be compared.
 alterparam h0=1.5
 alterparam h1=1.5
@@ -136,24 +96,27 @@ alterparam qset=0
 alterparam up0=1.5
 alterparam pb0=0.6
 alterparam tapb0=0.5
+alterparam tapl0=0.32
 alterparam tapd0=0.2
 alterparam ileak=10f
 alterparam tmark=500m
+alterparam tmarkstart=0
 reset
-tran 100u 500.3m uic
+* Steps up to 1 ms while the hold is flat: the marks bound them while BOR releases and from 500 ms on.
+tran 100u 500.3m 0 1m uic
 let tap_q0 = v(xho.q)[0]
 let tap_qb0 = v(xho.qb)[0]
 let tap_en0 = v(en)[0]
 echo "recovery start: q $&tap_q0 qb $&tap_qb0 en $&tap_en0"
 meas tran tap_b find v(xdet.tapb) at=500m
+meas tran tap_l find v(xdet.tapl) at=500m
 meas tran tap_d find v(xdet.tapd) at=500m
 meas tran tap_h find v(vh) at=500m
 let tap_error_b = abs(tap_b - 0.6*tap_h)
+let tap_error_l = abs(tap_l - 0.48*tap_h)
 let tap_error_d = abs(tap_d - 0.4*tap_h)
-let tap_error_mv = 1000*tap_error_b
-if tap_error_d > tap_error_b
-  let tap_error_mv = 1000*tap_error_d
-end
+compose tap_errors values $&tap_error_b $&tap_error_l $&tap_error_d
+let tap_error_mv = 1000*vecmax(tap_errors)
 print tap_error_mv
 
 * no default here: a missing trip must void the run

@@ -4,7 +4,7 @@ efficiency: hold output power over cell input power, iload on the hold, hand-off
 
 * CELL, TOP, TEST AND LOAD
 Xcell vin 0 solar_cell tlight=1u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 Vtest testsrc 0 PWL(0 0 0.5u 0 0.7u 1.2)
 Rtest testsrc test 1k
@@ -13,7 +13,22 @@ Iload vhold 0 {iload}
 .control
 set num_threads=1
 save v(vhold) v(vin) v(xcell.open) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
+
+* The run halts at a PHI1 edge after 200 us to find the period, then ends a period past the
+* window, since nothing later is measured. A halt on time alone would change the steps that follow.
+stop when v(xdut.phi1) > 0.2 when time > 200u
 tran 5n 260u 0 uic
+if time[length(time) - 1] < 259u
+  delete all
+  let phi_mid = 0.5 * vecmax(v(xdut.vsw))
+  meas tran early_begin when v(xdut.phi1)=$&phi_mid rise=1 td=180u
+  meas tran early_tenth when v(xdut.phi1)=$&phi_mid rise=11 td=180u
+  let stop_s = early_begin + 6.1 * (early_tenth - early_begin)
+  set stop_at = "$&stop_s"
+  stop when time > $stop_at
+  resume
+end
+delete all
 
 echo "latch at start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]

@@ -5,7 +5,7 @@ esscoldstart whole circuit: cold start from an empty hold, and the disconnect's 
 * CELL, TOP AND LOADS
 * TEST is left open. The load draws iload above 0.1 V and falls linearly to zero at an empty hold.
 Xcell vin 0 solar_cell tlight=1u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 Bload vhold 0 I = {iload} * min(1, max(0, v(vhold) / 0.1))
 
@@ -14,7 +14,18 @@ set num_threads=1
 save v(vin) v(vhold) v(en) v(xdut.vpump) v(xdut.vsw) v(xdut.xhandoff.q) v(xdut.xhandoff.qb)
 
 * RUN 1: THE CIRCUIT AS IT IS
+* Nothing is measured after EN, so each run halts once EN is up and ends 2 us later. EN above 1 V
+* has passed half the hold at any threshold below 2 V.
+stop when v(en) > 1
 tran 10n 400u uic
+if time[length(time) - 1] < 399u
+  delete all
+  let stop_s = time[length(time) - 1] + 2u
+  set stop_at = "$&stop_s"
+  stop when time > $stop_at
+  resume
+end
+delete all
 echo "latch at start, cold start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 let en_rel = v(en) - 0.5 * v(vhold)
@@ -41,7 +52,16 @@ destroy all
 * difference in enable time is what the floor costs.
 let shift = @m.xdut.xhandoff.xpdis.msky130_fd_pr__pfet_g5v0d10v5[delvto] + 0.8
 alter @m.xdut.xhandoff.xpdis.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $&shift
+stop when v(en) > 1
 tran 10n 400u uic
+if time[length(time) - 1] < 399u
+  delete all
+  let stop_s = time[length(time) - 1] + 2u
+  set stop_at = "$&stop_s"
+  stop when time > $stop_at
+  resume
+end
+delete all
 let en_rel = v(en) - 0.5 * v(vhold)
 let ref_en_s = -1
 meas tran ref_en_s when en_rel=0.01 rise=1

@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +15,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 from decks import DeckError, deck_text, simulate  # noqa: E402
 from model import measure  # noqa: E402
+from model.boost_handoff import STATED, BoostHandoff, Cell, HoldSide  # noqa: E402
 from model.hold_model import Curve, HoldModel, ModelError  # noqa: E402
 import stress  # noqa: E402
 
 BENCHES = ROOT / "benches"
+# LOWTH tied to the hold, added only to the lower mode's decks, since a netlist .if voids the kit's parameters
+TIE_DETECTOR = "Vtie vh lowth 0"
+TIE_TOP = "Vtie vhold lowth 0"
 LIGHT_S = 1e-6               # the cell model lights at 1 us in every deck
 REFERENCE_V = 1.5
 REFERENCE_FROM_S = 55e-6
@@ -26,7 +31,7 @@ HOLD_UNITS = 10              # 100 x 100 um MIM units on the hold
 HOLD_WIRE_PF = 0.2           # CwVHOLD in the top
 DET_RAMP_V_PER_S = 2.0 / 1e-3
 EN_LEVEL_V = 0.7             # as the detector testbench reads EN
-MIN_PERIODS = 8
+MIN_PERIODS = 6              # a 12 us level holds 7 whole periods of the 0.72 MHz clock at ss
 LEVEL_SETTLING_S = 14e-6     # the pump current at ss is settled to 0.4 % by then
 
 
@@ -41,11 +46,16 @@ def load_raw(path):
 
 
 # BLOCK RUNS
-def block_run(folder, environment, name, params):
-    """Runs benches/model_NAME.sp, which writes NAME.raw; returns that file."""
-    text = deck_text(BENCHES / f"model_{name}.sp", environment, params)
-    simulate(folder, name, text, f"{name}.raw")
-    return folder / f"{name}.raw"
+def block_run(folder, environment, name, params, run=None, lines=()):
+    """Runs benches/model_NAME.sp, which writes NAME.raw, as run RUN (NAME unless given); returns RUN.raw."""
+    run = run or name
+    text = deck_text(BENCHES / f"model_{name}.sp", environment, params, lines=lines)
+    if run != name:
+        if text.count(f"write {name}.raw") != 1:
+            raise BenchError(f"model_{name}.sp does not write {name}.raw exactly once")
+        text = text.replace(f"write {name}.raw", f"write {run}.raw")
+    simulate(folder, run, text, f"{run}.raw")
+    return folder / f"{run}.raw"
 
 
 def read_detector(path):
@@ -101,6 +111,28 @@ def read_detector(path):
     return {"v_hold": centres.tolist(), "i_clear_na": (clear * 1e9).tolist(), "i_set_na": (held * 1e9).tolist(),
             "vth_rise_v": vth, "vth_fall_v": vth_fall, "bor_v": bor, "en_delay_us": en_delay * 1e6,
             "c_hold_pf": HOLD_UNITS * c_unit * 1e12 + HOLD_WIRE_PF}
+
+
+def hold_model(record, detector):
+    """The hold model of one threshold option: the pump's curves with that option's detector run."""
+    det = record[detector]
+    pump = record["pump"]
+    return HoldModel(c_hold_pf=record["c_hold_pf"], c_charge=Curve(pump["c_v"], pump["c_pf"]),
+                     pump_net=Curve(pump["v_hold"], pump["i_ua"]),
+                     det_clear=Curve(det["v_hold"], np.asarray(det["i_clear_na"]) * 1e-3),
+                     det_set=Curve(det["v_hold"], np.asarray(det["i_set_na"]) * 1e-3),
+                     vth_v=det["vth_rise_v"], bor_v=det["bor_v"], delay_us=record["delay_us"],
+                     en_delay_us=det["en_delay_us"], iload_ua=record["iload_ua"], period_us=record["period_us"])
+
+
+def takeover_map(record, converter=STATED):
+    """Largest controller current that the hold carries after EN, for each threshold option."""
+    cell = Cell(voltage=record["vin_v"])
+    found = {}
+    for detector, name in (("detector", "ictrl_max_ua"), ("detector_lower", "ictrl_max_lower_ua")):
+        model = BoostHandoff(HoldSide.from_record(record, detector), cell, converter)
+        found[name] = model.max_controller_current() * 1e6
+    return found
 
 
 def read_staircase(path, vdd):
@@ -195,6 +227,9 @@ def main(argv=None):
     try:
         record["detector"] = read_detector(block_run(folder, environment, "detector", params))
         record["c_hold_pf"] = record["detector"].pop("c_hold_pf")
+        record["detector_lower"] = read_detector(block_run(folder, environment, "detector", params, run="detector_lower",
+                                                           lines=[TIE_DETECTOR]))
+        record["detector_lower"].pop("c_hold_pf")
         pump = read_staircase(block_run(folder, environment, "staircase", params), vdd)
         for key in ("delay_us", "osc_start_us", "period_us"):
             record[key] = pump.pop(key)
@@ -210,6 +245,13 @@ def main(argv=None):
                   "so there is no start-up time; the cold start on transistors is not run", file=sys.stderr)
         else:
             predicted["startup_us"] = startup
+        lower = hold_model(record, "detector_lower")
+        startup_lower = lower.startup()
+        if startup_lower is None:
+            print(f"model: with LOWTH tied to the hold, the hold stalls at {lower.stall_level():.3f} V, short of "
+                  f"the {lower.vth:.3f} V threshold", file=sys.stderr)
+        else:
+            predicted["startup_lower_us"] = startup_lower
         if startup is not None and record["corner"] in coldstart_corners:
             tstop = f"{min(1.25 * startup + 20.0, 800.0):.1f}u"
             enable = read_coldstart(block_run(folder, environment, "coldstart", dict(params, tstop=tstop)))
@@ -228,6 +270,7 @@ def main(argv=None):
         predicted["i_model_ua"] = float(model.pump_net(REFERENCE_V))
         predicted["agree_pct"] = model.agreement(REFERENCE_V, current)
         record["model"] = predicted
+        record["takeover"] = {"converter": asdict(STATED), **takeover_map(record)}
     except (BenchError, DeckError, ModelError, measure.MeasureError, stress.StressError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -237,10 +280,16 @@ def main(argv=None):
                "bor_v": record["detector"]["bor_v"], "delay_us": record["delay_us"],
                "osc_start_us": record["osc_start_us"], "f_mhz": 1.0 / record["period_us"],
                "i_reference_ua": current}
-    figures.update(predicted)
+    figures.update({key: value for key, value in predicted.items() if key != "startup_lower_us"})
     if "coldstart" in record:
         figures["coldstart_us"] = record["coldstart"]["enable_us"]
         figures["coldstart_err_pct"] = abs(record["coldstart"]["err_pct"])
+    figures["vth_lower_v"] = record["detector_lower"]["vth_rise_v"]
+    figures["bor_lower_v"] = record["detector_lower"]["bor_v"]
+    if "startup_lower_us" in predicted:
+        figures["startup_lower_us"] = predicted["startup_lower_us"]
+    figures["ictrl_max_ua"] = record["takeover"]["ictrl_max_ua"]
+    figures["ictrl_max_lower_ua"] = record["takeover"]["ictrl_max_lower_ua"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

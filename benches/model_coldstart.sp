@@ -8,7 +8,7 @@ model coldstart: the whole circuit from the all-dark state with an empty hold, t
 * CELL, TOP AND LOADS
 * TEST is left open. The load draws iload above 0.1 V and falls linearly to zero at an empty hold.
 Xcell vin 0 solar_cell tlight=1u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 Bload vhold 0 I = {iload} * min(1, max(0, v(vhold) / 0.1))
 

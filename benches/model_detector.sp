@@ -8,7 +8,7 @@ Vhold hsrc 0 PWL(0 0 1m 2.0 2m 0.5 2.1m 0.5 2.1375m 2.0)
 Rhold hsrc vh 100
 
 * DEVICE UNDER TEST
-Xdet vh det bor 0 ess_det
+Xdet vh lowth det bor 0 ess_det
 Xho vh vin vsw vh det bor test en 0 ess_handoff
 
 * LOADS
@@ -20,6 +20,7 @@ XCen en 0 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 CwDET det 0 10f
 CwBOR bor 0 10f
 CwTEST test 0 20f
+CwLOWTH lowth 0 20f
 
 * HOLD CAPACITOR UNIT
 * One of the ten 100 x 100 um units, ramped apart at the same rate for this corner's capacitance

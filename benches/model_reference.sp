@@ -8,7 +8,7 @@ model reference: net hold current settled at one hold level, hand-off held off b
 
 * CELL, TOP AND TEST
 Xcell vin 0 solar_cell tlight=1u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 Vtest testsrc 0 PWL(0 0 0.5u 0 0.7u 1.2)
 Rtest testsrc test 1k

@@ -4,7 +4,7 @@ model staircase: net hold current over a staircase of hold levels, hand-off held
 
 * CELL, TOP AND TEST
 Xcell vin 0 solar_cell tlight=1u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 Vtest testsrc 0 PWL(0 0 0.5u 0 0.7u 1.2)
 Rtest testsrc test 1k

@@ -18,7 +18,7 @@ Xosc vdd vdrv phi1 phi2 0 ess_osc
 Xpump vpin phi1 phi2 out1 out2 out3 vout 0 ess_pump
 Xwells vpin out1 out2 out3 vout 0 ess_pump_wells
 Vout vout vpump 0
-Xdet vhold det bor 0 ess_det
+Xdet vhold lowth det bor 0 ess_det
 XCsw1 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCsw2 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCsw3 vsw 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
@@ -66,15 +66,16 @@ Vswitches switches 0 {switches}
 
 .control
 set num_threads=1
-save v(vin) v(xcell.open) v(vsw) v(vhold) v(phi1) i(Vcore) i(Vdrv) i(Vpump) i(Vout) v(xhandoff.q) v(xhandoff.qb) v(en)
+save v(vin) v(xcell.open) v(vsw) v(vhold) v(phi1) v(phi2) i(Vcore) i(Vdrv) i(Vpump) i(Vout) v(xhandoff.q) v(xhandoff.qb) v(en)
 save v(vpump) v(vout) v(switches)
 * Channel currents of the oscillator's PMOS, which carry all of its VDD current: bias and start-up,
-* ring, clock and non-overlap gates, pre-drivers. ngspice gives each channel current as a magnitude.
+* ring, clock, off senses and non-overlap gates, pre-drivers and gate drivers. ngspice gives each
+* channel current as a magnitude.
 save @m.xosc.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xosc.xmh1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmh2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmh3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmh4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmh5.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmh6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmh7.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xosc.xmpck.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpckb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmps1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmps2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xosc.xmpa1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpa2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpb2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xosc.xmpp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpg1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpg2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xosc.xmpck.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpckb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpsn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpsn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpsp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpsp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpsi1.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xosc.xmpsi2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpa1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpa2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpb2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpc2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xosc.xmppa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpqa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmppb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpqb.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpgp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpgn2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpgp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmpgn1.msky130_fd_pr__pfet_01v8_lvt[id]
 * output stages
 save @m.xosc.xmpo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmno1.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xosc.xmpo2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xosc.xmno2.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -93,17 +94,40 @@ print v(xhandoff.q)[0] v(xhandoff.qb)[0] v(en)[0]
 
 * WINDOW
 * 60 clock periods from the first PHI1 rise after 100 us
+* The rises are found from the time points here and not with meas when, because ngspice 45
+* extrapolates a crossing in the first time step after td from the step after it.
 let phi_mid = 0.5 * vecmax(v(vsw))
-let t_begin = -1
-let t_end = -1
-meas tran t_begin when v(phi1)=$&phi_mid rise=1 td=100u
-meas tran t_end when v(phi1)=$&phi_mid rise=61 td=100u
-if t_end <= t_begin
+let points = length(time)
+let t_prev = time[0, points - 2]
+let t_next = time[1, points - 1]
+let phi_prev = v(phi1)[0, points - 2]
+let phi_next = v(phi1)[1, points - 1]
+let rising = (phi_prev lt phi_mid) * (phi_next ge phi_mid)
+let rise_time = t_prev + (phi_mid - phi_prev) * (t_next - t_prev) / ((phi_next - phi_prev) * rising + 1 - rising)
+let counted = rising * (rise_time ge 100u)
+let never = 1
+let rises = rise_time * counted + never * (1 - counted)
+let t_begin = vecmin(rises)
+let t_end = t_begin
+repeat 60
+  let t_end = vecmin(rises + never * (rises le t_end))
+end
+if t_end >= never
   echo "no 60 clock periods after 100 us"
   quit 1
 end
+echo "t_begin = $&t_begin"
+echo "t_end = $&t_end"
 set from_s = "$&t_begin"
 set to_s = "$&t_end"
+
+* LINES
+* tools/power_split.py splits VDRV's current by the states of PHI1 and PHI2 over this window.
+write power.raw v(phi1) v(phi2) v(vsw) i(Vdrv)
+let periods = 60
+set numdgt = 12
+print t_begin t_end periods > power_window.txt
+unset numdgt
 
 * CURRENTS
 let icell = (v(xcell.open) - v(vin)) / 200
@@ -148,11 +172,11 @@ foreach k 1 2 3 4 5 6 7
   let ring = ring + @m.xosc.xmh{$k}.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 let gates = 0
-foreach device mpck mpckb mps1 mps2 mpa1 mpb1 mpa2 mpb2
+foreach device mpck mpckb mpsn1 mpsn2 mpsp1 mpsp2 mpsi1 mpsi2 mpa1 mpb1 mpc1 mpa2 mpb2 mpc2
   let gates = gates + @m.xosc.x{$device}.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 let pre = 0
-foreach device mpp1 mpp2 mpg1 mpg2
+foreach device mppa mpqa mppb mpqb mpgp1 mpgn2 mpgp2 mpgn1
   let pre = pre + @m.xosc.x{$device}.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 meas tran bias_a avg bias from=$from_s to=$to_s
@@ -218,14 +242,15 @@ if v(switches)[0] > 0.5
   foreach k 1 2 3 4
     let stage = @m.xpump.xstage{$k}.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpump.xstage{$k}.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
     meas tran stage_a avg stage from=$from_s to=$to_s
-    let backward_ua = 0.5e6 * (stage_a - out_a)
-    let ibackward_ua = ibackward_ua + backward_ua
-    echo "ibackward_p{$k}_ua = $&backward_ua"
+    let backward_p_ua = 0.5e6 * (stage_a - out_a)
+    echo "ibackward_p{$k}_ua = $&backward_p_ua"
     let stage = @m.xpump.xstage{$k}.xmna.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xpump.xstage{$k}.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]
     meas tran stage_a avg stage from=$from_s to=$to_s
-    let backward_ua = 0.5e6 * (stage_a - out_a)
+    let backward_n_ua = 0.5e6 * (stage_a - out_a)
+    echo "ibackward_n{$k}_ua = $&backward_n_ua"
+    let backward_ua = backward_p_ua + backward_n_ua
     let ibackward_ua = ibackward_ua + backward_ua
-    echo "ibackward_n{$k}_ua = $&backward_ua"
+    echo "ibackward_stage{$k}_ua = $&backward_ua"
   end
   echo "ibackward_ua = $&ibackward_ua"
 end

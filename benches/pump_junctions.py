@@ -55,7 +55,8 @@ def pump_devices(netlist_text):
 # DECK
 def probe_deck(probes, environment):
     params = {name: environment["SIGNOFF_" + name.upper()] for name in ("vdd", "vhold", "iload")}
-    body = deck_text(DECK, environment, params, [ROOT / block for block in OTHER_BLOCKS]).splitlines()
+    blocks = [f".include {ROOT / block}" for block in OTHER_BLOCKS]
+    body = deck_text(DECK, environment, params, lines=blocks).splitlines()
     if ".control" not in [line.strip() for line in body]:
         raise BenchError(f"{DECK} has no control section")
     lines = []

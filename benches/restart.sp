@@ -5,7 +5,7 @@ esscoldstart whole circuit: brown-out with no converter, then a second hand-off
 * CELL, TOP AND LOADS
 * TEST is left open and nothing takes over the hold after EN
 Xcell vin 0 solar_cell tlight=35u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 Iload vhold 0 {iload}
 
@@ -20,7 +20,30 @@ Vrelease release 0 PWL(0 1 30u 1 30.1u 0)
 .control
 set num_threads=1
 save v(vhold) v(en) v(vin) v(xdut.vsw) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(xdut.xhandoff.g)
+
+* Nothing is measured after the second rise of EN, so the run halts at each edge of EN after the
+* light and ends 2 us past the second rise. EN above 1 V or below 0.3 V has passed half the hold
+* at any hold from 0.6 V to 2 V.
+stop when time > 35u when v(en) > 1
 tran 20n 400u uic
+if time[length(time) - 1] < 399u
+  delete all
+  stop when v(en) < 0.3
+  resume
+end
+if time[length(time) - 1] < 399u
+  delete all
+  stop when v(en) > 1
+  resume
+end
+if time[length(time) - 1] < 399u
+  delete all
+  let stop_s = time[length(time) - 1] + 2u
+  set stop_at = "$&stop_s"
+  stop when time > $stop_at
+  resume
+end
+delete all
 echo "latch at start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 

@@ -7,7 +7,7 @@ esscoldstart stopped pump: hold kept at 4.0 V after a hand-off at the threshold,
 * CELL AND TOP
 * dark from tdark with TEST still high
 Xcell vin 0 solar_cell tlight=1u tramp=10u tdark={tdark}
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 
 * TEST low through 1 kohm, raised to 1.2 V at traise with a 100 ns edge

@@ -6,7 +6,7 @@ esscoldstart terminal-pair stress at the highest cell voltage, up to the settled
 
 * CELL AND TOP
 Xcell vin 0 solar_cell tlight=1u tramp=10u
-Xdut vin vhold test en 0 esscoldstart
+Xdut vin vhold test lowth en 0 esscoldstart
 Cen en 0 1p
 
 * TEST at its lowest valid high level, 1.2 V, through 1 kohm with 100 ns edges

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Lowest cell voltage from which the whole circuit, started dark with an empty hold, raises EN in time."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import DeckError  # noqa: E402
-from model_bench import BenchError, block_run, read_coldstart  # noqa: E402
+from decks import DeckError, deck_text, simulate  # noqa: E402
+from model_bench import BENCHES, TIE_TOP, BenchError, read_coldstart  # noqa: E402
 
 LOW_V = 0.35
 HIGH_V = 0.6
@@ -16,13 +17,15 @@ RESOLUTION_V = 0.01
 LIMIT_US = 400.0
 
 
-def enable_time(folder, environment, vdd):
+def enable_time(folder, environment, vdd, lowth):
     """Enable time in us of a cold start from vdd, or None if EN did not rise within the limit."""
     run = folder / f"vin_{vdd * 1000:.0f}mv"
     run.mkdir(exist_ok=True)
     params = {"vdd": f"{vdd:.4f}", "vhold": environment["SIGNOFF_VHOLD"], "iload": environment["SIGNOFF_ILOAD"],
               "tstop": f"{LIMIT_US + 1.0:.0f}u"}
-    enable = read_coldstart(block_run(run, environment, "coldstart", params))
+    text = deck_text(BENCHES / "model_coldstart.sp", environment, params, lines=[TIE_TOP] if lowth else [])
+    simulate(run, "coldstart", text, "coldstart.raw")
+    enable = read_coldstart(run / "coldstart.raw")
     if enable is not None and enable > LIMIT_US:
         enable = None
     print(f"vin_min: {vdd:.3f} V: " + ("no enable" if enable is None else f"enable at {enable:.1f} us"),
@@ -45,13 +48,16 @@ def bisect(starts, low, high, resolution):
     return low, high
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lowth", action="store_true", help="LOWTH tied to the hold: the lower threshold")
+    arguments = parser.parse_args(argv)
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     times = {}
 
     def starts(vdd):
-        times[vdd] = enable_time(folder, environment, vdd)
+        times[vdd] = enable_time(folder, environment, vdd, arguments.lowth)
         return times[vdd]
 
     try:

@@ -6,8 +6,11 @@ concrete cases at the worst corner by hand from the kit's model cards, and repor
 was simulated in the review. The first table holds the first review and the second the cases of a later reading of the
 same plan. The third holds the review of the first cut, whose cases come from its simulations, and the fourth the reading
 of the stopped-pump change that followed. RV-7 to RV-10 come from a review of the complete design, with their runs. The
-last table gives every binding row before and after the changes made for the stretch rows. Each fix is in the design or
-its benches, and no limit of the specification was eased.
+next table gives every binding row before and after the changes made for the stretch rows. The section on the
+lower-threshold option and the boost model holds their reading, with every binding row before and after it. The section
+on the crossing at mid swing holds DR-20 to DR-22, read with the plan before the oscillator's output stages were
+changed, and the last section the review repairs RV-11 to RV-13, followed by every binding row before and after the
+crossing oscillator. Each fix is in the design or its benches, and no limit of the specification was eased.
 
 First review
 ------------
@@ -423,3 +426,319 @@ stays met at every corner.
    * - stretch_vin_045
      - 0
      - 0
+
+Lower-threshold option and boost hand-off model
+-----------------------------------------------
+
+The lower-threshold option (a LOWTH strap, a third divider tap and a second hand-off Schmitt) and the boost hand-off
+model were read before they were built by one reviewer who had no part in them, with the specification and the plan
+alone. Nothing was simulated in that reading, and its figures are hand calculations from the plan's numbers. The
+detector as built differs from the plan in one detail: the strap selects a Schmitt by footing it, so the idle Schmitt
+never switches, and DET is the OR of both outputs (Design failures, section Idle Schmitt's edge set the latch in the
+solver). The figures below come from the CI run of a8c451e, over 3 corners and 30 mismatch samples at each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - The gap from the lower falling threshold to BOR: 1.20 V less 40 mV of hysteresis against the top of the BOR
+       window (1.25 V) is -90 mV. Worked per sample at ff 70 C with a 4 um2 input and a copied hysteresis, 47 to 89 mV
+       against 100 mV.
+     - serious
+     - The row compares each sample's falling threshold with the higher of its own two BOR levels in the same run. The
+       lower and BOR Schmitts have 16.6 um2 of input gate, and the divider (31 units of 0.65 pF) keeps each gate under
+       1 % of its tap. The lower Schmitt's hysteresis legs (five to three) are its own, sized on the gap at ss and the
+       hysteresis at ff. The gap reads 147.3 to 209.6 mV, and the lower hysteresis 68.8 to 114.5 mV.
+     - det_lower_bor_gap and det_lower_bor_gap_mismatch at every corner; det_bor_level_mismatch prints BOR's spread
+   * - DR-16
+     - +-9.1 % and +-3.6 % of 1.35 V give 1.178 to 1.522 V, outside the 1.20 to 1.50 V window at both ends.
+     - serious
+     - The window rests on the measured tracking of the trips on one divider and on the larger input device. The
+       lower threshold reads 1.357 to 1.402 V, and BOR 1.088 to 1.130 V.
+     - det_lower_threshold and det_lower_threshold_mismatch at every corner
+   * - DR-17
+     - tt, lower mode, 22 uH, 100 ns, 100 kHz: the ideal discontinuous-mode form gives 10.9 uA where the cell's 200 ohm
+       and a 0.5 V rectifier leave about 2.4 uA, and the form holds only while the inductor empties within a period.
+     - serious
+     - The model steps each switching cycle through the cell's series resistance and the converter's input capacitor,
+       with the rectifier's drop, and stops with an error past the discontinuous-mode limit. The testbench's stand-in
+       has the same parts.
+     - the boost model's tests; boost_model_agreement at tt
+
+The table gives the worst figure of every binding row, and of the own rows that the change touches, before (CI run of
+e64393d) and after (CI run of a8c451e). Every row stays met at every corner. Two figures moved by more than their
+runs' spread:
+
+- pump_delivery at ss fell from 4.599 to 4.224 uA. The pump testbench ramps the hold in 20 us, and at ss the detector's
+  bias takes about 70 us to settle after that, drawing about 0.38 uA from the hold in the delivery window. The lower
+  Schmitt's legs add about half to the bias node's load, which lengthens the settling (Design failures, section
+  Detector bias slow to start after a fast hold ramp). The row keeps 69 % margin, above the plan's 3.5 uA target.
+- det_tap_recovery at ss rose from 4.35 to 50.0 mV. The new middle tap is held by a chain that carries less than the
+  simulator's junction gmin at ss, 0 C (Design failures, section Third tap's chain pulled the outer taps off their
+  ratio). The outer taps read 11 and 9 mV.
+
+ratings keeps 89.24 % at ff, 0 C, VIN 0.8 V, the same before and after, which is 10.8 % under its limit, as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Row
+     - Before
+     - After
+   * - function_tt, function
+     - 1
+     - 1
+   * - quiescent, nA
+     - 188.1
+     - 188.9
+   * - ratings, %
+     - 89.24
+     - 89.24
+   * - pump_delivery, uA
+     - 4.599
+     - 4.224
+   * - osc_current, uA
+     - 1.135
+     - 1.135
+   * - osc_startup, us
+     - 0.888
+     - 0.888
+   * - det_threshold, V
+     - 1.562
+     - 1.560
+   * - det_threshold_mismatch, V
+     - 1.520
+     - 1.530
+   * - det_hysteresis, mV
+     - 68.05
+     - 68.32
+   * - det_hysteresis_mismatch, mV
+     - 61.11
+     - 62.21
+   * - det_current, nA
+     - 172.6
+     - 172.3
+   * - startup, us
+     - 109.7
+     - 113.6
+   * - model_agreement, %
+     - 1.700
+     - 0.682
+   * - det_tap_recovery (own), mV
+     - 4.347
+     - 50.00
+   * - det_threshold_recovered (own), V
+     - 1.560
+     - 1.558
+   * - pump_forward_bias (own), mV
+     - 273.1
+     - 270.9
+   * - quiescent_late (own), nA
+     - 178.7
+     - 179.9
+   * - disconnect_startup_cost (own), %
+     - 4.624
+     - 4.240
+   * - model_coldstart (own), %
+     - 0.2065
+     - 0.5837
+   * - stretch_efficiency, %
+     - 43.25
+     - 43.19
+
+Crossing at mid swing
+---------------------
+
+The oscillator's output stages are break-before-make with separate PMOS and NMOS gate drives. A pulls PHI1 up and PHI2
+down and B the reverse, and each waits until the other pair's real gates are off (two NAND3 gates on the clock and four
+off senses). The falling line's NMOS and the rising line's PMOS are then made together, so the lines cross near VIN / 2
+within one edge and the gap in which both sat low is gone. The ring is 17 % slower than before (1.19 MHz at tt, 0.72 MHz
+at ss), which spends part of pump_delivery's margin at ss for the efficiency row. DR-20 to DR-22 were read with the
+plan before this was built. The figures in the table come from the testbench runs named there on commit 142c4ba, and the
+rows' figures over 3 corners and 30 mismatch samples from the CI run named below the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - A share switch between the lines in the gap sees the flying caps' top plates still held by switches with time
+       constants of 6 to 70 ns, so it moves pumped charge backward through every stage, and one fast enough to leave
+       them floating needs a switch as wide as an output stage.
+     - serious
+     - No share switch. Break-before-make output stages, with the falling line's NMOS and the rising line's PMOS made
+       together. The backward charge in the pump's switches fell from 7.37 to 1.51 uA on the schematic, the last
+       stage's PMOS from 4.05 to 0.07 uA (`make power`). The crossing is read as the time with both lines above and both
+       below VIN / 2, with limits of 6 ns (stage 1's NMOS, the fastest switch, about 6 ns) and 12 ns (the inner stages'
+       PMOS, about 12 ns). An output stage's PMOS and NMOS never conduct together. A first cut with 1 um inverters in
+       the make path spread the crossing over mismatch at ss from 12.3 ns high to 15.4 ns low, so those inverters are
+       now 3/2 and 4 um (Design failures, section Crossing spread over mismatch at ss).
+     - osc_both_high_mismatch, osc_both_low_mismatch, osc_no_crowbar and osc_no_crowbar_mismatch at every corner; the
+       power testbench's backward charge per stage; the planted fault osc_pmos_from_clock
+   * - DR-21
+     - The efficiency target counted switch current as cell current: with the backward charge cut to 2 uA the cell
+       still drew 15.1 to 16.2 uA.
+     - serious
+     - The power testbench splits VDRV's charge by line state and gives the backward charge per stage (Power at the
+       efficiency point). The crossing alone took the extracted efficiency point from 20.78 to 19.07 uA (47.9 %). The
+       second lever was the clock: the ring is 17 % slower, since what is left beyond the ideal drive scales with f,
+       and the extracted point reads 16.93 uA with the hold at 2.667 V (53.6 %), against the target's 16.5 uA at 2.5 V.
+       The efficiency testbench reads 52.88 %. pump_delivery at ss fell from 4.24 to 3.88 uA, above the 3.5 uA target.
+     - stretch_efficiency; the power note's table
+   * - DR-22
+     - CPU over budget (135.8 CPU minutes against 120), and the drawn blocks will add to it.
+     - serious
+     - The 90 clocks runs of the crossing rows took 14.5 CPU minutes in one `signoff sim` with four workers, against 27 to
+       32 minutes for the gap row's. The kernel's count of the whole `.ci/run` is the budget's figure (RV-12).
+     - the kernel's count printed by CI; doc/cpu.rst
+
+Review repairs
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-11
+     - The TEST-dark window keeps the hold at 4.0 V, which the pump never reaches, so the output disconnect is already
+       off when the cell goes dark and the window misses the case that the pin table's TEST condition guards.
+     - minor
+     - A short testbench (dark_on) keeps the hold at 3.0 V through 1 kohm with TEST high, gives no figure unless the
+       disconnect conducts over the last 10 us before the dark edge (its gate at least 2.99 V below the hold against a
+       0.84 V threshold), and judges every terminal pair until the pump settles. The worst pair is a last-stage flying
+       capacitor at 3.04 V, 61 % of its rating, and the worst transistor pair reaches 55 %. With dark_test_ratings at
+       80.0 % for a 4.0 V hold, the pin table drops the TEST condition.
+     - dark_test_ratings_on at ff, 0 C, VIN 0.8 V, 60.63 % in `signoff sim signoff/esscoldstart.toml dark_on --corner
+       ff --at vdd=0.8 --at temp=0` on b3caeee, 39 CPU seconds
+   * - RV-12
+     - The folder count of CPU time follows the host's load (106.3 and 136.2 minutes for the same figures).
+     - minor
+     - `.ci/run` prints the kernel's count of the whole run, and doc/cpu.rst gives it as the budget's figure with the
+       per-testbench table as the split. The crossing rows' 90 clocks runs cost about half of the gap row's. With
+       eight simulations at a time the clean-clone run of eb553fa counted 150.7 CPU minutes (1715 s), and with four at
+       a time (`JOBS` in the Makefile) that of 345857f counted 133.0 (2746 s), so contention on this host adds about
+       an eighth. The pump fault now reruns the pump testbench instead of the model testbench, and the clocks testbench
+       ends 0.3 periods past its window with the same figures. The clean-clone CI run of 3a697e1 counted 245.8 and 1.7
+       CPU minutes on a host that was slow that evening (the ess_pump configuration's three pump runs took 282 s
+       against 136 s in the project's CI run of 6e03c23, which counted 149.9 and 1.1), still over the 120-minute
+       budget, and esscoldstart_ci_cpu stays in signoff/pending with these figures. The cuts looked at and not taken
+       are in Design failures, section CPU cuts looked at after the crossing oscillator.
+     - the kernel's count printed by CI; doc/cpu.rst
+   * - RV-13
+     - pump_forward_bias read 273 mV at its worst corner against its own 300 mV (9 %).
+     - minor
+     - No change of its own. With the crossing oscillator the forward body bias at the delivery point reads 185.1 mV
+       at its worst corner, ss (CI run of 3a697e1), against 270.9 mV at ff before (CI run of a8c451e), 38 % under its
+       limit. These runs do not separate the share of the crossing from that of the slower clock.
+     - pump_forward_bias at every corner; the before and after table below
+
+The table gives the worst figure of every binding row, and of the own rows that the crossing oscillator touches, before
+(CI run of a8c451e) and after (CI run of 3a697e1, 3 corners and 30 mismatch samples at each). Every row stays met at
+every corner, and every binding row keeps at least 20 % margin at its worst corner but ratings, which reads 89.24 %
+before and after (listed in signoff/pending, as before). The figures that moved:
+
+- pump_delivery at ss fell from 4.224 to 3.876 uA with the 17 % slower ring, spent for the efficiency row (DR-21); it
+  keeps 55 % margin, above the plan's 3.5 uA target.
+- startup at ss rose from 113.6 to 124.8 us with the smaller pump current at ss; 69 % margin.
+- osc_current fell from 1.135 to 1.075 uA and osc_startup rose from 0.888 to 1.006 us with the new oscillator.
+- stretch_efficiency rose from 43.19 to 52.88 %, and pump_forward_bias fell from 270.9 to 185.1 mV (RV-13).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Row
+     - Before
+     - After
+   * - function_tt, function
+     - 1
+     - 1
+   * - quiescent, nA
+     - 188.9
+     - 190.9
+   * - ratings, %
+     - 89.24
+     - 89.24
+   * - pump_delivery, uA
+     - 4.224
+     - 3.876
+   * - osc_current, uA
+     - 1.135
+     - 1.075
+   * - osc_startup, us
+     - 0.888
+     - 1.006
+   * - det_threshold, V
+     - 1.560
+     - 1.560
+   * - det_threshold_mismatch, V
+     - 1.530
+     - 1.530
+   * - det_hysteresis, mV
+     - 68.32
+     - 68.32
+   * - det_hysteresis_mismatch, mV
+     - 62.21
+     - 62.21
+   * - det_current, nA
+     - 172.3
+     - 172.3
+   * - startup, us
+     - 113.6
+     - 124.8
+   * - model_agreement, %
+     - 0.682
+     - 0.5923
+   * - det_tap_recovery (own), mV
+     - 50.00
+     - 50.00
+   * - det_threshold_recovered (own), V
+     - 1.558
+     - 1.558
+   * - pump_forward_bias (own), mV
+     - 270.9
+     - 185.1
+   * - quiescent_late (own), nA
+     - 179.9
+     - 181.5
+   * - disconnect_startup_cost (own), %
+     - 4.240
+     - 4.377
+   * - model_coldstart (own), %
+     - 0.5837
+     - 0.2554
+   * - stretch_efficiency, %
+     - 43.19
+     - 52.88
+   * - osc_gap_mismatch (own), ns
+     - 7.940
+     - replaced by the rows below
+   * - osc_both_high_mismatch (own), ns
+     - -
+     - 5.370
+   * - osc_both_low_mismatch (own), ns
+     - -
+     - 10.53
+   * - osc_no_crowbar_mismatch (own), ns
+     - -
+     - 0
+   * - dark_test_ratings_on (own), %
+     - -
+     - 60.63

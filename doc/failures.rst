@@ -309,9 +309,18 @@ testbench (`signoff sim signoff/esscoldstart.toml efficiency --corner tt`).
 What is left scales with f. On the schematic the output stages carry 6.5 uA beyond the ideal drive, which holds the last
 stage's remaining backward charge and the charge on the switches' gates and junctions and on the lines, and the drawn
 wiring adds 2.6 uA, mostly MIM bottom plates. Charge sharing between PHI1 and PHI2 early in the gap would return about
-half of the capacitive part, about 3 uA by our estimate, which is close to what the row needs. It changes the
-oscillator's output stages and the meaning of the gap row (the phases then meet at half swing), so it is an architecture
-change with its own review, and we did not build it. The row stays unmet at 43.25 %.
+half of the capacitive part, about 3 uA by our estimate. A reading of that plan showed that a share switch in the gap
+moves pumped charge backward through every stage, so it was not built (design review, DR-20). Two changes then went in:
+
+- Break-before-make output stages whose lines cross at mid swing (kept). The backward charge in the switches fell from
+  7.37 to 1.51 uA on the schematic, and the extracted efficiency point from 20.73 to 19.07 uA (47.9 % in the power
+  testbench, 1.44 MHz clock).
+- A ring 17 % slower, with the starving heads and feet at 0.94 of the reference in place of 1.1 (kept): 1.19 MHz at
+  tt and 0.72 MHz at ss. The extracted efficiency point reads 16.93 uA with the hold at 2.667 V (53.6 %), and the
+  efficiency testbench 52.88 % on 142c4ba. pump_delivery at ss falls from 4.24 to 3.88 uA, 55 % above its limit, which
+  a stretch row may now spend down to 20 %.
+
+The row is met at 52.88 %.
 
 No cold start from 0.45 V at tt
 -------------------------------
@@ -334,3 +343,247 @@ be backward charge during the edges and the gap, which grows with them, but we d
 drive above VIN (a bootstrapped or
 auxiliary-phase switch) would change the pump's architecture. The row stays unmet, and the datasheet gives the lowest
 start voltage that `make vin-min` finds.
+
+Third tap's chain pulled the outer taps off their ratio
+-------------------------------------------------------
+
+TAPL is held by a second chain of five PMOS from TAPB to TAPD, in parallel with the first chain's middle device. With
+devices of W/L 8 (4/0.5 um) that chain carried enough current to shorten the middle segment's drop, and an operating
+point at a 1.6 V hold put TAPB at 0.5954 and TAPD at 0.4042 of VH (tt). At W/L 0.5 the outer taps sit at 0.5997 and
+0.3999, and at 0.5989 and 0.4010 at ff, 70 C. The chain is then weak: at ss, 0 C it carries less than the simulator's
+junction gmin (1e-12 S on every junction), and the same operating point puts TAPL at 0.32 of VH, against 0.4799 with
+gmin at 1e-16. A cold start never sees this, since the divider sets every tap on a ramp, but the recovery run of the
+detector testbench does: TAPL is left 50 mV below its ratio after 500 ms at ss (own row det_tap_recovery, 60 mV), where
+the outer taps read 11 and 9 mV.
+
+Tap parasitics made the hysteresis depend on the ramp
+-----------------------------------------------------
+
+With the new divider, the larger Schmitt inputs on TAPB and TAPL and the first trims, a 2 V/ms ramp at tt read TAPD at
+0.3955 of VH going up and 0.4053 coming down, so the chain was pulling each tap toward a ratio that the capacitors did
+not share. That lag added about 50 mV to the standard hysteresis (129 mV at tt, against 78 mV before the change) and
+moved the threshold by 26 mV. The three trim capacitors were then set by a search on that ramp with the whole detector
+(a deck of our own outside the project, at tt), to 6.5, 7.4 and 7.1 um squares. Checked on the same ramp at ss and ff,
+every tap is within 0.7 % of its ratio both ways, and the detector testbench reads 1.598 V and 70.6 mV at tt.
+
+Lower hysteresis spread by the chain's mismatch at ff
+-----------------------------------------------------
+
+With the chain of 1/2 um devices and four hysteresis legs to three, 30 mismatch samples of the lower-threshold testbench
+at ff gave 30.6 to 62.4 mV of hysteresis, 4 samples under 40 mV. In the worst sample the Schmitt's own hysteresis at
+TAPL was 21 mV, normal, but the tap ratio was 1.1 % lower coming down than going up: the chain's settled ratio differs
+from the divider's by its mismatch, and at ff the chain is fast enough to pull the tap during the ramp. Devices of 2/4 um
+(8 um2, the first chain's gate area) cut the spread to 41.8 to 57.8 mV, and five legs to three give 69.4 to 85.1 mV at
+ff, with the gap to BOR at least 146.9 mV at ss (`signoff sim signoff/esscoldstart.toml detector_lower --corner ss
+--samples 30` and the same at ff).
+
+Idle Schmitt's edge set the latch in the solver
+-----------------------------------------------
+
+The first select gate chose between the two hand-off Schmitts' outputs with NAND gates, so the idle Schmitt still
+switched. At ff with LOWTH open, EN rose at 1.349 V, the lower threshold, while DET stayed low (`signoff sim
+signoff/esscoldstart.toml detector --corner ff`). The lower Schmitt's output switched inside one 1 us step, and the
+solver landed on the set state of the latch. The same deck under ngspice's default start-up file, or with a 0.7 us step,
+read 1.563 V. A Schmitt output holds a few femtocoulombs, under the default charge tolerance, so the step control never
+saw the edge. Two changes went in: the detector testbenches set chgtol to 1e-16, and the strap now foots only the
+selected Schmitt, so the idle one never switches, and DET is the OR of both outputs. After that, 2 of 30 samples of the
+detector testbench at ss still set the latch in the 500 ms recovery run, this time at the BOR release inside a 100 us
+step; with a 1 us step the same sample stays clear. The recovery run now has step marks every 20 us in its first 3 ms,
+which costs about 1 s a run, and all 30 samples at ss pass.
+
+A netlist .if voids the kit's parameters
+----------------------------------------
+
+The first lower-mode decks chose the strap's tie with `.if (lowth > 0.5)`. Any `.if` in a deck that includes the kit's
+models, even `.if (0 > 0.5)`, made ngspice stop with "Undefined parameter [crdlm2] ... Cannot compute substitute", so
+the model testbench and `make vin-min` exited 1 at every corner. A standard-mode deck now has no tie at all, and the
+lower mode's decks get one netlist line, `Vtie` from the hold to LOWTH: in their own deck for the detector and coldstart
+testbenches, and added by the deck builder for the model, boost and cold-start-voltage runs.
+
+Converter stand-in's clock moved at EN
+--------------------------------------
+
+The first boost testbench paused at EN and altered the stand-in clock's PULSE source. An altered source gets no
+breakpoints, so the 20 ns steps cut the 100 ns on-time short by varying amounts, and the valleys of successive cycles
+rose by 71, 63, 32 and 130 mV. The clock now runs from t = 0 and a DC gate source, switched during the off phase,
+enables it. The pause itself first waited for EN above half the hold, which is already true at t = 0, and now waits
+for EN 0.2 V above half the hold.
+
+Boost model started from the threshold
+--------------------------------------
+
+Started at the detector's threshold, the model's lowest hold read 87 mV (standard) and 62 mV (lower) below the
+transistor run at tt, because in the whole circuit the pump charges the hold past the threshold until the latch sets.
+The agreement row now starts the model from the run's own hold at EN. The take-over map keeps the threshold start,
+which is the conservative one.
+
+Halting the pump testbench on time changed its steps
+----------------------------------------------------
+
+The shorter pump testbench first halted with `stop when time > 90u` and resumed, which changed the time steps after
+the halt: iout_ua went from 8.5921 to 8.5872 uA and fwd_mv from 262.33 to 258.41 mV at tt. A halt on a PHI1 edge gives
+the uninterrupted run's figures exactly, so the testbench halts there, and a halt on time ends only the run's last
+stretch, which nothing measured follows.
+
+Shorter transients that moved figures
+-------------------------------------
+
+Two cuts were tried and not taken. A 100 ns step in the coldstart testbench's threshold run moved the threshold by
+0.12 mV, and through the hand-off run's pre-charge it moved iin_off_na from -11.80 to -12.38 nA at tt, 70 C. Lighting
+the clocks testbench's cell at 1 ns and opening its window at 7 us moved f_mhz by 0.15 % in one ss sample, and a
+window at 8.5 us moved gap_ns by up to 0.54 ns. The clocks testbench instead starts with the pump's flying capacitors
+at their settled levels and opens its window at 10 us, and its figures stay within the spread that the old window
+itself showed between start times of 18 and 26 us (gap_ns 18.96 to 19.23 ns at tt).
+
+Detector bias slow to start after a fast hold ramp
+--------------------------------------------------
+
+With the lower-threshold option, pump_delivery at ss read 4.224 uA where the detector of c343cd1 gave 4.599 uA in the
+same pump testbench (the old detector swapped into the new deck read 4.599). A probe on the detector's hold pin showed
+0.51 uA in the delivery window, all of it in the Schmitts' PMOS. The testbench ramps the hold to 1.95 V in 20 us. The
+legs' gates couple PB up with the hold, and at ss, 0 C the reference pulls it back at 0.6 nA, so for about 70 us after
+the ramp the legs are off and every Schmitt node sits near 0.6 V with its inverter drawing current (up to 2.6 uA in a
+run of the detector and hand-off blocks alone). The lower Schmitt's five legs add about half to PB's load, which
+lengthens that start. Two attempts were not kept:
+
+- A current-starved first stage on LOWTH, as on TEST, so that a strap coupled up by the ramp draws no current: 4.100
+  uA, worse, because the stage's leg is off while PB starts and the strap then reads as tied high for that time.
+- A 0.5 pF MIM from PB to VSS, so that PB stays near the middle of a fast ramp: the rising ramp came up in 10 us, but
+  on the falling ramp PB followed the hold down, the legs turned off and the hysteresis read 390 mV at ss.
+
+The strap keeps its plain inverters, with a 50 fF MIM on the pin against ramp coupling. pump_delivery at ss reads
+4.224 uA, 69 % above its limit, and the slow bias start is listed in signoff/pending.
+
+Pump testbench lost the other blocks' schematics
+------------------------------------------------
+
+The deck builder's `includes` argument was removed as unused after the lower-threshold work, but the pump testbench still
+passed the other blocks' schematic paths as its fourth argument, which then became extra netlist lines. Every pump run
+stopped with a TypeError, so pump_delivery, pump_forward_bias, pump_body_charge and disconnect_drop had no value and
+the sign-off of 1942623 failed in CI. The pump testbench now passes the blocks as `.include` lines, and a test reads
+them in its probe deck.
+
+Power testbench's window started in the non-overlap gap
+-------------------------------------------------------
+
+ngspice 45's `meas tran ... when ... rise=1 td=...` misplaces a crossing that falls between the first and second time
+points after td, because it extrapolates from the step after it. On the schematic run of 1942623 the power testbench's
+window began at 99.986 us where PHI1 crossed at 100.0046 us, so it held 60 periods and 18.7 ns of gap, which carries the
+last stage's backward current (iout 2.087 against 2.108 uA). The power testbench now finds PHI1's rises from the time
+points with vector operations, and a test runs that code in ngspice on a case that shows the fault. The efficiency,
+oscillator, pump and clocks testbenches keep `meas when` with td. With the lines crossing at mid swing there is no gap
+for a misplaced start to catch, and a step of 5 ns is under 0.02 % of the efficiency testbench's 60 periods; this was
+not measured.
+
+Crossing spread over mismatch at ss
+-----------------------------------
+
+The first break-before-make drivers took each NMOS gate's make through a 1 um inverter after the PMOS gate's
+pre-driver. At ss, 0 C these inverters switch near threshold, and 30 mismatch samples of the clocks testbench spread
+the crossing from 12.3 ns with both lines high to 15.4 ns with both low (the first run of the two rows, with limits of
+6 and 12 ns). The pre-drivers in the make path are now 3/2 um and 4 um, which cut the spread at ss to 6.8 ns high and
+8.8 ns low, and the PMOS gates' make device was set again to centre the crossing (3.8 um).
+
+Crossing hinges on the PMOS gate's make device
+----------------------------------------------
+
+The make device of each PMOS gate driver sets how far the rising line lags the falling one, and at ss, 0 C it works near
+threshold. At 2.75 um it left both lines low for 3.8 ns at ss and both high for 2.8 ns at ff, at 2.5 um both low for
+8.7 ns at ss, and at 2 um for 18.6 ns. A 6/0.5 um device of the same W/L as 4/0.35 um moved ss from 0.7 ns low to
+10.4 ns high. We keep L at 0.35 um and centre with the width, and read the two rows over mismatch at every corner.
+
+First crowbar measure counted a kicked line
+-------------------------------------------
+
+The first overlap figure counted the time in which an output stage's PMOS and NMOS both carried more than 10 uA. At ff it
+read 1.8 ns, but at those points the floating line had been kicked to 0.66 V by the other line through the pump, and
+its PMOS was returning charge to VDRV while its NMOS turned on, which is no crowbar. The figure now counts only the time
+with the line below VIN. A threshold of 10 uA also missed a real crowbar of 2.2 uA at ss, while at ff, 70 C the PMOS
+leaks 8.4 uA when off. Each device's threshold is now 1 uA or three times its own off-state current in the same run,
+whichever is more.
+
+Planted faults that the interlock absorbed
+------------------------------------------
+
+The fault for the drive timing was meant to turn the rising line's PMOS on before the same line's NMOS is off. Each
+try was run with the clocks testbench at the three corners:
+
+- The off senses strapped to VDD at both NANDs: 26 ns of crowbar at tt and 18 ns at ff, but none at ss, where the
+  make pair's own pre-driver and driver still lag the other pair's break.
+- The NMOS sense taken from its driver's input instead of the gate: no crowbar at any corner.
+- The NMOS sense taken from the other line's gate, or the PMOS gate's two-inverter sense copied for the NMOS gates:
+  the interlock waits for itself and the clocks stop.
+
+The fault kept wires the gate driver of PHI1's PMOS to the ring's clock, which bypasses the interlock: 56, 39 and 27 ns
+of crowbar over two periods at ss, tt and ff.
+
+Pump testbench too short for a slower clock
+-------------------------------------------
+
+With the ring at 0.72 MHz at ss, the pump testbench's 100 periods from 70 us ended past its 210 us transient, so it
+stopped with "clock too slow for 100 periods". The transient now runs to 240 us. The run still halts one microsecond
+after the window, so a faster clock costs nothing more.
+
+Negative values in a composed vector
+------------------------------------
+
+`compose skews values $&skew12 $&skew21` with two negative skews gave one value, their sum: ngspice read
+"-2.23e-09 -2.31e-09" as a subtraction. The clocks testbench picks the smaller and larger skew with `if` instead.
+
+Dark-window testbench stalled on a pre-charged VSW
+--------------------------------------------------
+
+The first testbench for the dark window with the disconnect on started VSW at 0.79 V while the cell was still dark,
+and the solver stalled on the VIN switch's well WB ("Timestep too small" at xdut.xhandoff.wb) until the run met its
+15-minute limit. VSW is no longer pre-charged and comes up with the cell, and only the hold and the pump's nets start
+near their lit levels.
+
+Pre-charge on net names that do not exist
+-----------------------------------------
+
+ngspice stops on an `.ic` with an expression for a net that does not exist, and with a plain number only warns "IC on
+non-existent node", which signoff counts as a failed run. Inside esscoldstart the pump keeps its extracted net names,
+so the dark-window testbench sets plain numbers on those names alone, and it cannot run with `--schematic`.
+
+Pump fault with no delivery figure
+----------------------------------
+
+With the planted fault that puts both branches of the second stage on one phase, the two branches are alike, so the
+extraction cannot tell the stage's flying nodes apart and leaves them unnamed. The pump testbench's forward-bias measure
+then stopped on `Error: RHS "v(xdut.xpump.xstage2_a)" invalid`, the whole command exited with 1, and the fault check
+found no delivery figure to fail (the CI run of 6e03c23). The testbench now looks up all eight flying nodes first and
+measures the forward bias only when every one exists; otherwise it prints which were found and no forward-bias figure,
+while the delivery is still printed (-0.004 uA at tt with the fault, 7.64 uA without it, signoff sim at tt). Two
+ngspice traps on the way: `$?&v(...)` does not expand with a `{$k}` inside it, so the eight names are written out, and
+`continue` inside an inner `foreach` ended the outer loop as well, so the guard is an `if`.
+
+Stopped testbench over its time-out on a busy host
+--------------------------------------------------
+
+In a clean-clone run of cde25c6 the stopped testbench at ff, 0 C, VIN 0.8 V had not finished after the 15 minutes that
+the configuration allowed it, so its four rows gave no value, and the whole run counted 310.0 and 2.0 CPU minutes by the
+kernel's count, against 102.6 earlier the same day for 6e03c23, whose testbenches differ only in the pump
+testbench's forward-bias guard. The host was loaded: one clocks run took 18.4 CPU seconds alone, 18.5 to 24.2 with four
+at a time and 24.5 to 36.7 with eight at a time, and the stopped run took 10.5 to 11.1 CPU minutes with three other
+runs beside it. The limits of 5 to 20 minutes that the configuration set below signoff's
+default of 30 were a guard against a stalled run; every testbench now has the default, which still ends one.
+
+CPU cuts looked at after the crossing oscillator
+------------------------------------------------
+
+The crossing oscillator's sharper edges and the slower clock made the whole-circuit runs dearer (one model run at tt,
+`signoff sim` with a CI run beside it, took 16 CPU minutes: 10.7 in the staircase, 2.6 in the reference and 1.6 in the
+cold start). Taken: the clocks testbench
+ran to 16 us although its last measure lies before the third PHI1 rise after 10 us. It now halts on the first PHI1 rise
+past 0.25 V after 10 us, reads the period from two rises after 6 us, and ends at 10 us plus 3.3 periods (at 16 us where
+no period is read). Its figures are the same to every printed digit in the run decks of the cde25c6 run at tt, ss sample
+7 and ff sample 3, and in `signoff sim` at tt and at ss with two samples; a run at tt took 23.5 against 34.4 CPU seconds
+side by side. Looked at and not taken, since each moved figures:
+
+- The KLU solver in the testbenches that use ngspice's default one: the coldstart run at tt took 150 against 169 CPU
+  seconds and the stopped run at ff, 0 C 628 against 665, with figures moved in the fourth or fifth digit
+  (handoff_vhold 1.78830 against 1.78807 V).
+- A 20 ns step in the model's reference run: 94 against 155 CPU seconds, with the reference current 8.654 against
+  8.684 uA at tt (0.34 %).
+- Shorter staircase levels in the model testbench: at ss the two halves of a level still differ by up to 1.8 % (5.2 %
+  at 0.3 V) in the model run at ss of the cde25c6 run, so the levels are not longer than they need to be there.

@@ -1,6 +1,6 @@
 .include ess_pump_wells.sp
 
-.subckt esscoldstart VIN VHOLD TEST EN VSS
+.subckt esscoldstart VIN VHOLD TEST LOWTH EN VSS
 * HAND-OFF AND VIN SWITCH
 Xhandoff VHOLD VIN VSW VPUMP DET BOR TEST EN VSS ess_handoff
 
@@ -21,7 +21,7 @@ XCsw9 VSW VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 XCsw10 VSW VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * HOLD DOMAIN
-Xdet VHOLD DET BOR VSS ess_det
+Xdet VHOLD LOWTH DET BOR VSS ess_det
 * hold capacitor, 100 x 100 um units: 10 x 20 pF
 XChold1 VHOLD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 XChold2 VHOLD VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1

@@ -51,3 +51,13 @@ def test_device_dropped_from_schematic_fails():
 def test_no_pump_fails():
     with pytest.raises(pump_junctions.BenchError, match="no subcircuit ess_pump"):
         pump_junctions.pump_devices(SCHEMATIC.replace("ess_pump VIN", "other VIN"))
+
+
+def test_probe_deck_includes_the_other_blocks(tmp_path):
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.sp"), "SIGNOFF_NETLIST": str(tmp_path / "netlist.sp"),
+                   "SIGNOFF_VDD": "0.6", "SIGNOFF_VHOLD": "1.95", "SIGNOFF_ILOAD": "1e-6"}
+    deck = pump_junctions.probe_deck(["@m.xdut.xpump.x0.msky130_fd_pr__nfet_01v8_lvt"], environment)
+    includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+    for block in pump_junctions.OTHER_BLOCKS:
+        assert str(ROOT / block) in includes
+    assert "save @m.xdut.xpump.x0.msky130_fd_pr__nfet_01v8_lvt[ibd]" in deck

@@ -22,6 +22,12 @@ NETLISTS = ("schematic", "extracted", "layout", "configured")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STATES = ("met", "missed", "not measured")
 MODEL_BENCH = "model"
+TAKEOVER_OPTIONS = (("ictrl_max_ua", "standard (LOWTH open)"), ("ictrl_max_lower_ua", "lower (LOWTH tied to VHOLD)"))
+CONVERTER_WORDS = (("inductance", "L = {:g} uH", 1e6), ("on_time", "t_on = {:g} ns", 1e9),
+                   ("frequency", "f_sw = {:g} kHz", 1e-3), ("rectifier_drop", "a {:g} V rectifier drop", 1),
+                   ("input_capacitance", "a {:g} nF input capacitor", 1e9),
+                   ("gate_charge", "{:g} pC of gate charge a cycle", 1e12),
+                   ("start_delay", "the first on-time {:g} us after EN", 1e6))
 WHERE = re.compile(r"(?P<corner>\w+)(?P<rest>(?: sample \d+| [A-Za-z_]\w*=\S+)*)")
 CONDITION = re.compile(r" sample (\d+)| ([A-Za-z_]\w*)=(\S+)")
 
@@ -246,6 +252,59 @@ def _number(text, path, line):
         return float(text)
     except ValueError:
         raise DatasheetError(f"{path}, line {line}: {text!r} is not a number") from None
+
+
+# TAKE-OVER MAP
+def read_takeover(folder, corners):
+    """Take-over figures and converter of the model testbench at each corner of a run."""
+    found = {}
+    for corner in corners:
+        path = folder / "spec" / MODEL_BENCH / corner / "model.json"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file, so the model testbench has no take-over figures at {corner}")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        takeover = data.get("takeover") if isinstance(data, dict) else None
+        if not isinstance(takeover, dict) or not isinstance(takeover.get("converter"), dict):
+            raise DatasheetError(f"{path}: no take-over figures with their converter")
+        figures = {}
+        for key, _ in TAKEOVER_OPTIONS:
+            value = takeover.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise DatasheetError(f"{path}: take-over figure {key} is {value!r}, not a current")
+            figures[key] = float(value)
+        figures["converter"] = takeover["converter"]
+        found[corner] = figures
+    converters = {json.dumps(figures["converter"], sort_keys=True) for figures in found.values()}
+    if len(converters) != 1:
+        raise DatasheetError(f"{folder}: the corners' take-over figures are for different converters")
+    return found
+
+
+def converter_text(converter):
+    words = []
+    for key, pattern, scale in CONVERTER_WORDS:
+        value = converter.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DatasheetError(f"the take-over converter has no {key}")
+        words.append(pattern.format(float(f"{value * scale:.4g}")))
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def takeover_section(found, run):
+    corners = list(found)
+    lines = ["| threshold option | " + " | ".join(corners) + " | least |", "|---|" + "---|" * (len(corners) + 1)]
+    for key, words in TAKEOVER_OPTIONS:
+        values = [found[corner][key] for corner in corners]
+        least = min(range(len(values)), key=lambda index: values[index])
+        lines.append(f"| {words} | " + " | ".join(number(v) for v in values)
+                     + f" | {number(values[least])} ({corners[least]}) |")
+    converter = converter_text(found[corners[0]]["converter"])
+    return ("\n".join(lines) + f"\n\nLargest controller current in uA that the hold carries above the BOR level "
+            f"through the take-over, for a converter with {converter}, from the boost hand-off model fed with the "
+            f"model testbench's detector runs at each corner ({run_words(run)}).\n")
 
 
 # RUN
@@ -484,7 +543,15 @@ def load_sheet(folder, config_path):
         if text not in sources.setdefault(value["row"], []):
             sources[value["row"]].append(text)
     return {"config": config, "summary": summary, "table": table, "sources": sources, "run": run,
-            "pending": pending_keys(run["project"])}
+            "pending": pending_keys(run["project"]), "folder": folder}
+
+
+def model_sheet(sheets):
+    """The sheet whose configuration holds the model testbench's rows."""
+    for sheet in sheets:
+        if any(row["figure"].split(".")[0] == MODEL_BENCH for row in sheet["config"]["rows"]):
+            return sheet
+    raise DatasheetError(f"no configuration has a row of the {MODEL_BENCH} testbench, so there is no take-over map")
 
 
 def main(argv=None):
@@ -510,7 +577,10 @@ def main(argv=None):
             if sheet["run"]["commit"] != run["commit"] or sheet["run"]["project"] != run["project"]:
                 raise DatasheetError(f"{sheet['run']['folder']} is from another project or commit than "
                                      f"{run['folder']}")
+        model = model_sheet(sheets)
+        takeover = takeover_section(read_takeover(model["folder"], model["config"]["corners"]), model["run"])
         replace_between(Path(arguments.doc), "characteristics", datasheet_section(sheets))
+        replace_between(Path(arguments.doc), "takeover map", takeover)
         replace_between(Path(arguments.readme), "results", readme_section(sheets))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -77,6 +77,12 @@ class Corner:
             value = value[key]
         return value
 
+    def current(self, *keys):
+        value = self.field(*keys)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value < 0:
+            raise PlotError(f"{self.path}: {'.'.join(keys)} is {value!r}, not a current")
+        return float(value)
+
     def vectors(self, raw, names):
         path = self.folder / raw
         if not path.is_file():
@@ -211,6 +217,27 @@ def droop(corners, path):
     save(figure, path)
 
 
+# TAKE-OVER MAP
+def takeover(corners, path):
+    options = (("ictrl_max_ua", "standard, LOWTH open", "tab:blue"),
+               ("ictrl_max_lower_ua", "lower, LOWTH tied to VHOLD", "tab:orange"))
+    figure, axes = plt.subplots(figsize=(SIZE_IN[0], 0.75 * SIZE_IN[1]), dpi=DPI)
+    width = 0.38
+    places = np.arange(len(corners))
+    highest = 0.0
+    for offset, (key, label, colour) in zip((-0.5 * width, 0.5 * width), options):
+        values = [corner.current("takeover", key) for corner in corners]
+        bars = axes.bar(places + offset, values, width, color=colour, label=label)
+        axes.bar_label(bars, fmt="%.2f", fontsize=7)
+        highest = max(highest, *values)
+    axes.set_xticks(places, [corner.name for corner in corners])
+    axes.set_ylim(0.0, 1.35 * highest if highest > 0 else 1.0)
+    axes.set_ylabel("largest controller current (uA)")
+    axes.legend(fontsize=8, loc="upper center", ncol=2)
+    axes.grid(alpha=0.3, axis="y")
+    save(figure, path)
+
+
 # CAPTIONS
 CAPTIONS = {
     "pump_curve": "Net pump current into the hold against the hold voltage at tt, ss and ff. The points are the "
@@ -223,9 +250,12 @@ CAPTIONS = {
                    "The dotted lines mark the rising and falling trips of DET and the level where BOR clears EN.",
     "droop": "Hold droop right after EN (left) and the time from EN until BOR clears the latch (right) against the "
              "load, with no converter, from the model at each corner.",
+    "takeover": "Largest controller current that the hold carries above the BOR level through the take-over, for "
+                "each threshold option at each corner, from the boost hand-off model with the converter of the "
+                "take-over map and a {load:g} uA load.",
 }
 ALT = {"pump_curve": "pump curve", "coldstart_tt": "cold start at tt", "detector_tt": "detector at tt",
-       "droop": "droop and bridge time"}
+       "droop": "droop and bridge time", "takeover": "take-over map"}
 
 
 def caption(name, run, corner):
@@ -247,6 +277,8 @@ MODEL_ROWS = (
     ("start-up, model", "us", lambda c: c.field("model", "startup_us")),
     ("start-up, whole circuit on transistors", "us",
      lambda c: c.field("coldstart", "enable_us") if "coldstart" in c.data else None),
+    ("rising threshold with LOWTH tied to VHOLD, slow ramp", "V", lambda c: c.field("detector_lower", "vth_rise_v")),
+    ("start-up with LOWTH tied to VHOLD, model", "us", lambda c: c.field("model", "startup_lower_us")),
     ("hold ripple at the threshold, model", "mV", lambda c: c.field("model", "ripple_mv")),
     ("droop right after EN, iload", "mV/us", lambda c: c.field("model", "droop_mv_per_us")),
     ("EN to BOR clear with iload and no converter", "us", lambda c: c.field("model", "bridge_us")),
@@ -281,7 +313,7 @@ def main(argv=None):
         folder = model_folder(run)
         described = datasheet.describe_run(folder.parents[1])
         model_class, model_error = hold_model()
-        needed = CORNERS if {"pump_curve", "droop"} & set(names) else ("tt",)
+        needed = CORNERS if {"pump_curve", "droop", "takeover"} & set(names) else ("tt",)
         corners = [Corner(folder, name, model_class, model_error) for name in needed]
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
@@ -294,6 +326,8 @@ def main(argv=None):
                     coldstart(corners[0], path)
                 elif name == "detector_tt":
                     detector(corners[0], path)
+                elif name == "takeover":
+                    takeover(corners, path)
                 else:
                     droop(corners, path)
             except model_error as error:

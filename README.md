@@ -1,12 +1,12 @@
 # esscoldstart
 
-esscoldstart is a cold-start charge pump IP in SKY130 for a battery-less 2.4 GHz sensor radio. From a 0.6 to 0.8 V indoor
-solar cell it charges a 200 pF on-chip hold capacitor to the hand-off level (1.6 V typical), raises EN for the main boost
-converter and cuts VIN from its own oscillator and pump. The pump is a 4-stage dual-branch cross-coupled charge pump with
-backward body biasing: each NMOS (nfet_01v8_lvt, in its own deep n-well on its stage output) has its body on the previous
-stage's output and each PMOS (pfet_01v8_lvt, L 0.35 um) its body on the next stage's input, so thresholds fall while a device
-conducts and rise while it blocks. The pump reaches the hold through an output disconnect that opens at hand-off, so the
-stopped pump never carries the hold.
+esscoldstart is a cold-start charge pump IP in SKY130 for a battery-less 2.4 GHz sensor radio. From a 0.6 to 0.8 V
+indoor solar cell it charges a 200 pF on-chip hold capacitor to the hand-off level (1.6 V typical, or about 1.39 V with
+the LOWTH strap tied to VHOLD), raises EN for the main boost converter and cuts VIN from its own oscillator and pump.
+The pump is a 4-stage dual-branch cross-coupled charge pump with backward body biasing: each NMOS (nfet_01v8_lvt, in its
+own deep n-well on its stage output) has its body on the previous stage's output and each PMOS (pfet_01v8_lvt, L 0.35
+um) its body on the next stage's input, so thresholds fall while a device conducts and rise while it blocks. The pump
+reaches the hold through an output disconnect that opens at hand-off, so the stopped pump never carries the hold.
 
 ```
  cell ──200 Ω── VIN ──┬── VIN switch ──► VSW ──► ess_osc ──PHI1,PHI2──► ess_pump ──VPUMP──► disconnect ──► VHOLD ──┬── 200 pF
@@ -21,11 +21,11 @@ One subcircuit a file in `spice/`, sized from gm/ID tables that `make gmid` gene
 
 | block | ports | supply | content |
 |---|---|---|---|
-| ess_osc | VDD VDRV PHI1 PHI2 VSS | VSW | 7-stage current-starved ring on a weak-inversion beta-multiplier bias with start-up, non-overlap gates, tapered buffers (output stages on VDRV) |
-| ess_pump | VIN PHI1 PHI2 OUT1 OUT2 OUT3 VOUT VSS | VSW | 4 cross-coupled stages x 2 branches, 8 x (30 x 30 um) MIM per flying cap, the last stage (ess_pump_last) with 12 um PMOS so that the non-overlap gap drains little of the hold; drawn in `layout/`. OUT1 to OUT3 bring out the stage outputs for the well junctions, which ess_pump_wells holds one level up |
-| ess_det | VH DET BOR VSS | VHOLD | MIM divider with two taps and a DC path of five LVT PMOS at the same ratio, NMOS-input Schmitts (g5v0d10v5) |
+| ess_osc | VDD VDRV PHI1 PHI2 VSS | VSW | 7-stage current-starved ring on a weak-inversion beta-multiplier bias with start-up, and break-before-make output stages on VDRV with separate PMOS and NMOS gate drives, interlocked on their real gates, so that PHI1 and PHI2 cross at mid swing |
+| ess_pump | VIN PHI1 PHI2 OUT1 OUT2 OUT3 VOUT VSS | VSW | 4 cross-coupled stages x 2 branches, 8 x (30 x 30 um) MIM per flying cap, the last stage (ess_pump_last) with 12 um PMOS, which drained the hold in the non-overlap gap of an earlier oscillator when wider; drawn in `layout/`. OUT1 to OUT3 bring out the stage outputs for the well junctions, which ess_pump_wells holds one level up |
+| ess_det | VH LOWTH DET BOR VSS | VHOLD | MIM divider of 31 units with taps at 0.6 (BOR), 0.48 (lower hand-off) and 0.4 (hand-off) of VH, a DC path of five LVT PMOS and a second chain of five for the middle tap, three NMOS-input Schmitts (g5v0d10v5); LOWTH foots the selected hand-off Schmitt |
 | ess_handoff | VH VIN VSW VPUMP DET BOR TEST EN VSS | VHOLD, VIN | latch cleared by BOR or TEST, level shift, VIN switch with well bias, VSW clamp once EN is up, EN delay and driver, pump output disconnect (g5v0d10v5, W/L 30) with comparator-gated gate and switched n-well |
-| esscoldstart | VIN VHOLD TEST EN VSS | | top level: the four blocks, the pump's well junctions, the 200 pF hold capacitor, VSW decoupling, wire loads |
+| esscoldstart | VIN VHOLD TEST LOWTH EN VSS | | top level: the four blocks, the pump's well junctions, the 200 pF hold capacitor, VSW decoupling, wire loads |
 
 ## Model
 
@@ -36,7 +36,16 @@ corner: a staircase of hold levels that leaves 1.5 V out for the pump's net curr
 detector ramps for the trips and the hold-rail current, and a fast ramp for the EN delay. It compares the model with a
 settled transistor run at a 1.5 V hold (model_agreement) and, at tt alone, with the whole circuit on transistors started
 dark with an empty hold (own row model_coldstart). It predicts the start-up time, the droop against load after
-hand-off, the ripple and the time the hold alone bridges until BOR clears the latch. doc/datasheet.md gives the
+hand-off, the ripple and the time the hold alone bridges until BOR clears the latch. The same bench runs the
+detector a second time with LOWTH tied to VHOLD and prints the lower mode's start-up (own row startup_lower).
+
+`model/boost_handoff.py` follows the hold after EN while a discontinuous-mode inductor boost takes over:
+C_hold dV/dt = I_boost - I_ctrl - Q_g f_sw - I_det(V) - I_load, stepped one switching cycle at a time through the
+cell's 200 ohm, the converter's input capacitor and the rectifier's drop, with an error past the discontinuous-mode
+limit. From each corner's block runs the model testbench prints the largest controller current that the hold carries
+in each threshold mode, for a stated converter (22 uH, 100 ns on-time, 100 kHz, 0.5 V rectifier), which the datasheet
+gives as a take-over map. The boost testbench (`benches/boost_bench.py`) holds the model at tt to the whole circuit on
+transistors with a converter stand-in at its ports (own row boost_model_agreement). doc/datasheet.md gives the
 equations and the figures.
 
 ## Ports
@@ -45,7 +54,8 @@ equations and the figures.
 |---|---|---|
 | VIN | supply | solar cell, 0.6 to 0.8 V, 0 to 70 C |
 | VHOLD | output | hold rail. After EN rises, the converter must take over VHOLD and keep it above 1.25 V (the highest BOR level). With a 1 uA load and no converter the hold capacitor alone bridges 69 us at the worst corner, ff (model testbench; the restart testbench reads 73 us), and the model's equation gives 14 us with ff's capacitance and currents at the worst pairing of a 1.35 V threshold with a 1.25 V BOR level. Below the BOR level the latch clears, EN falls and the pump restarts. VHOLD may be kept at up to 4.0 V after hand-off |
-| TEST | input | 1.8 V logic: high at 1.2 V or more, low at 0.4 V or less, for VHOLD from 0 to 4 V. High holds hand-off off. An internal pull-down keeps it low when undriven. While TEST is high the output disconnect stays on, so a cell that goes dark leaves the hold on the pump's last stage: with TEST high, keep VHOLD at or below 1.95 V wherever the light can fail |
+| TEST | input | 1.8 V logic: high at 1.2 V or more, low at 0.4 V or less, for VHOLD from 0 to 4 V. High holds hand-off off. An internal pull-down keeps it low when undriven. While TEST is high the output disconnect stays on, so a cell that goes dark leaves the hold on the pump's last stage, which stays within its ratings up to a 4.0 V hold (dark_test_ratings_on and dark_test_ratings) |
+| LOWTH | strap | tied to VHOLD: the lower hand-off threshold (1.20 to 1.50 V over corners and mismatch). Tied to VSS or left open: the standard threshold, held by an internal native pull-down. Static: it must not change during a cold start |
 | EN | output | hand-off flag on the VHOLD rail, drives 1 pF |
 | VSS | ground | |
 
@@ -57,66 +67,91 @@ whole-circuit testbench uses that pump and has the other blocks as schematics wi
 itself reports as "on the schematic".
 
 <!-- results: generated by tools/datasheet.py from a sign-off run -->
-Generated by tools/datasheet.py from the sign-off run of commit e64393d on signoff/esscoldstart.toml (`signoff run` in build/signoff/esscoldstart, 2026-12-23 03:22 UTC, verdict PASS) and signoff/ess_pump.toml (`signoff run` in build/signoff/ess_pump, 2026-12-23 03:22 UTC, verdict PASS). doc/datasheet.md has the least, typical and greatest value of each row.
+Generated by tools/datasheet.py from the sign-off run of commit 3a697e1 on signoff/esscoldstart.toml (`signoff run` in build/signoff/esscoldstart, 2026-12-23 22:57 UTC, verdict PASS) and signoff/ess_pump.toml (`signoff run` in build/signoff/ess_pump, 2026-12-23 23:02 UTC, verdict PASS). doc/datasheet.md has the least, typical and greatest value of each row.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
 | function_tt | >= 1 | 1 | tt | schematic, ess_pump extracted | met |
 | function | >= 1 | 1 | tt | schematic, ess_pump extracted | met |
-| quiescent | <= 300 nA | 188.1 nA | ff, 70 C, VIN 0.8 V | schematic, ess_pump extracted | met |
+| quiescent | <= 300 nA | 190.9 nA | ff, 70 C, VIN 0.8 V | schematic, ess_pump extracted | met |
 | ratings | <= 100 % | 89.24 % | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
-| pump_delivery | >= 2.5 uA | 4.599 uA | ss | extracted | met |
-| osc_current | <= 1.5 uA | 1.135 uA | tt | schematic, ess_pump extracted | met |
-| osc_startup | <= 50 us | 0.8878 us | ss | schematic, ess_pump extracted | met |
-| det_threshold | 1.35 to 1.95 V | 1.562 V | ff | schematic | met |
-| det_threshold_mismatch | 1.35 to 1.95 V | 1.520 V | ff, sample 6 | schematic, mismatch | met |
-| det_hysteresis | 40 to 200 mV | 68.05 mV | ff | schematic | met |
-| det_hysteresis_mismatch | 40 to 200 mV | 61.11 mV | ff, sample 11 | schematic, mismatch | met |
-| det_current | <= 400 nA | 172.6 nA | ff | schematic | met |
-| startup | <= 400 us | 109.7 us | ss | model | met |
-| model_agreement | <= 10 % | 1.700 % | ss | model | met |
+| pump_delivery | >= 2.5 uA | 3.876 uA | ss | extracted | met |
+| osc_current | <= 1.5 uA | 1.075 uA | tt | schematic, ess_pump extracted | met |
+| osc_startup | <= 50 us | 1.006 us | tt | schematic, ess_pump extracted | met |
+| det_threshold | 1.35 to 1.95 V | 1.560 V | ff | schematic | met |
+| det_threshold_mismatch | 1.35 to 1.95 V | 1.530 V | ff, sample 12 | schematic, mismatch | met |
+| det_hysteresis | 40 to 200 mV | 68.32 mV | ff | schematic | met |
+| det_hysteresis_mismatch | 40 to 200 mV | 62.21 mV | tt, sample 29 | schematic, mismatch | met |
+| det_current | <= 400 nA | 172.3 nA | ff | schematic | met |
+| startup | <= 400 us | 124.8 us | ss | model | met |
+| model_agreement | <= 10 % | 0.5923 % | ss | model | met |
 | stretch_vin_045 | >= 1 | 0 | tt, VIN 0.45 V | schematic, ess_pump extracted | missed (stretch) |
-| stretch_efficiency | >= 50 % | 43.25 % | tt, 2 uA load | schematic, ess_pump extracted | missed (stretch) |
+| stretch_efficiency | >= 50 % | 52.88 % | tt, 2 uA load | schematic, ess_pump extracted | met (stretch) |
 | det_rearm (own) | >= 1 | 1 | tt | schematic | met |
 | det_forced_clear (own) | >= 1 | 1 | tt | schematic | met |
-| det_tap_recovery (own) | <= 60 mV | 4.347 mV | ss | schematic | met |
-| det_threshold_recovered (own) | 1.35 to 1.95 V | 1.560 V | ff | schematic | met |
-| pump_forward_bias (own) | <= 300 mV | 273.1 mV | ff | extracted | met |
-| pump_body_charge (own) | <= 5 % | 0.001057 % | ff | extracted | met |
-| quiescent_late (own) | <= 300 nA | 178.7 nA | ff, 70 C, VIN 0.8 V | schematic, ess_pump extracted | met |
+| det_tap_recovery (own) | <= 60 mV | 50.00 mV | ss | schematic | met |
+| det_threshold_recovered (own) | 1.35 to 1.95 V | 1.558 V | ff | schematic | met |
+| pump_forward_bias (own) | <= 300 mV | 185.1 mV | ss | extracted | met |
+| pump_body_charge (own) | <= 5 % | 0.0007325 % | ss | extracted | met |
+| quiescent_late (own) | <= 300 nA | 181.5 nA | ff, 70 C, VIN 0.8 V | schematic, ess_pump extracted | met |
 | brownout_restart (own) | >= 1 | 1 | tt | schematic, ess_pump extracted | met |
-| osc_gap_mismatch (own) | >= 0 ns | 7.540 ns | ff, sample 28 | schematic, ess_pump extracted, mismatch | met |
+| osc_both_high_mismatch (own) | <= 6 ns | 5.370 ns | ss, sample 9 | schematic, ess_pump extracted, mismatch | met |
+| osc_both_low_mismatch (own) | <= 12 ns | 10.53 ns | ss, sample 4 | schematic, ess_pump extracted, mismatch | met |
+| osc_no_crowbar (own) | <= 0 ns | 0 ns | tt | schematic, ess_pump extracted | met |
+| osc_no_crowbar_mismatch (own) | <= 0 ns | 0 ns | tt, sample 1 | schematic, ess_pump extracted, mismatch | met |
 | stopped_ratings (own) | <= 100 % | 89.27 % | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
 | retest_ratings (own) | <= 100 % | 89.27 % | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
-| retest_disconnect_off (own) | <= 0.3 V | 0.01283 V | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
+| retest_disconnect_off (own) | <= 0.3 V | 0.005620 V | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
 | dark_test_ratings (own) | <= 100 % | 79.99 % | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
+| dark_test_ratings_on (own) | <= 100 % | 60.63 % | ff, 0 C, VIN 0.8 V | schematic, ess_pump extracted | met |
 | stopped_hold_current (own) | <= 50 nA | 10.89 nA | ff, 70 C, VIN 0.8 V | schematic, ess_pump extracted | met |
-| disconnect_drop (own) | <= 10 mV | 6.383 mV | ff | extracted | met |
-| disconnect_startup_cost (own) | <= 25 % | 4.624 % | ss | schematic, ess_pump extracted | met |
-| model_coldstart (own) | <= 10 % | 0.2065 % | tt | model | met |
-| pump_delivery, ess_pump | >= 2.5 uA | 4.599 uA | ss | extracted | met |
+| disconnect_drop (own) | <= 10 mV | 5.589 mV | tt | extracted | met |
+| disconnect_startup_cost (own) | <= 25 % | 4.377 % | ss | schematic, ess_pump extracted | met |
+| model_coldstart (own) | <= 10 % | 0.2554 % | tt | model | met |
+| det_lower_threshold (own) | 1.2 to 1.5 V | 1.392 V | tt | schematic | met |
+| det_lower_threshold_mismatch (own) | 1.2 to 1.5 V | 1.402 V | tt, sample 23 | schematic, mismatch | met |
+| det_lower_hysteresis (own) | 40 to 200 mV | 76.44 mV | ff | schematic | met |
+| det_lower_hysteresis_mismatch (own) | 40 to 200 mV | 68.83 mV | ff, sample 21 | schematic, mismatch | met |
+| det_lower_bor_gap (own) | >= 100 mV | 164.8 mV | ss | schematic | met |
+| det_lower_bor_gap_mismatch (own) | >= 100 mV | 147.3 mV | ss, sample 24 | schematic, mismatch | met |
+| det_lower_current (own) | <= 400 nA | 197.1 nA | ff | schematic | met |
+| det_lower_rearm (own) | >= 1 | 1 | tt | schematic | met |
+| det_bor_level_mismatch (own) | 0.95 to 1.25 V | 1.130 V | ss, sample 25 | schematic, mismatch | met |
+| function_lower (own) | >= 1 | 1 | tt | schematic, ess_pump extracted | met |
+| startup_lower (own) | <= 400 us | 113.8 us | ss | model | met |
+| boost_model_agreement (own) | <= 10 % | 3.786 % | tt | schematic, ess_pump extracted | met |
+| pump_delivery, ess_pump | >= 2.5 uA | 3.876 uA | ss | extracted | met |
 <!-- end of results -->
 
-The run above is CI's: `bash .ci/run` in a clean clone of commit e64393d with an empty HOME, 1235 s on 8 cores, with
-every planted fault caught. Every figure in this section is from it. At tt the whole circuit hands off 21.2 us after the
-light comes on, from 100 mV below a measured threshold of 1.626 V. Started dark with an empty hold, the whole circuit on
-transistors raises EN 50.1 us after VIN appears at tt, and the model gives 50.2 (tt), 109.7 (ss) and 39.2 us (ff) (model
-testbench). With 1 uA of load and no converter, EN stays high for 111 us at tt, 142 us at ss and 73 us at ff before the
-BOR level (1.05 to 1.07 V) clears the latch, and rises again 12 us (ff) to 79 us (ss) later (restart testbench). The
-model, which starts the hold's fall at the threshold rather than at the level reached when EN rises, gives 100, 125 and
-69 us. Note that the quiescent window of the specification still reads a negative VIN current at tt (-20.8 nA) and at
-ss, 70 C (-23.0 nA): the switch's well is settling after EN and returns charge to the cell. The own row quiescent_late
-reads the leakage that stays. doc/cpu.rst gives each testbench's CPU time in this run, 106.3 CPU minutes in all (the
-unit tests before it take under a minute). A later clean-clone run of 702ef8e, whose changes leave every figure the
-same, was green in 1578 s and counted 136.2 CPU minutes, with every testbench 25 to 45 % slower. The count is wall time
-per run folder, so it follows the load on the host, and the 120-minute budget is not held with margin (listed in
-`signoff/pending`). The crossings of the specification's ranges are in doc/crossings.rst, and every figure still unmet
-is listed in `signoff/pending`, which the tests print.
+The run above is CI's: `bash .ci/run` in a clean clone of commit 3a697e1 with an empty HOME, 4505 s on 8 cores, with
+every planted fault caught. Every figure in this section is from it. At tt the whole circuit hands off 22.5 us after the
+light comes on, from 100 mV below a measured threshold of 1.616 V, and with LOWTH tied to VHOLD 20.9 us after it, from
+below a lower threshold of 1.408 V (coldstart testbenches, whose slow dark ramp reads the thresholds a little above the
+detector testbenches). Started dark with an empty hold, the whole circuit on transistors raises EN 55.5 us after VIN
+appears at tt, and the model gives 55.7 (tt), 124.8 (ss) and 44.8 us (ff), and 48.9, 113.8 and 40.1 us in the lower mode
+(model testbench). With 1 uA of load and no converter, EN stays high for 109 us at tt, 163 us at ss and 72 us at ff
+before the BOR level (1.02 to 1.07 V) clears the latch, and rises again 13 us (ff) to 80 us (ss) later (restart
+testbench). The model, which starts the hold's fall at the threshold rather than at the level reached when EN rises,
+gives 102, 125 and 68 us. The boost testbench at tt, with the converter stand-in and 2 uA of controller current, lets
+the hold fall by 156 mV to 1.479 V (standard) and by 179 mV to 1.246 V (lower), and the model's lowest hold is within
+3.8 % and 2.5 % of those falls. Note that the quiescent window of the specification still reads a negative VIN current at
+tt (-20.3 nA) and at ss, 70 C (-21.7 nA): the switch's well is settling after EN and returns charge to the cell. The own
+row quiescent_late reads the leakage that stays.
 
-Both stretch rows are still missed. The efficiency at 2 uA reads 43.25 % (36.84 % before the last pump stage was
-narrowed and the pump redrawn), and doc/power.rst shows where the cell's current goes. The lowest cell voltage of a cold
-start with a 1 uA load is 0.483 V at tt, 0.545 V at ss and 0.452 V at ff (`make vin-min`, doc/datasheet.md), so VIN
-0.45 V at tt gives no hand-off. doc/failures.rst records the attempts at both rows.
+By the kernel's count (the user and system time of the whole `.ci/run`, which it prints at the end) this run took
+245.8 and 1.7 CPU minutes, over the 120-minute budget (listed in `signoff/pending`). The count follows the host's
+speed and load: the run of a8c451e, before the crossing oscillator, counted 84.6 minutes; for 6e03c23 a clean-clone
+run on this machine counted 102.6 and the project's CI 149.9 and 1.1; and a run of cde25c6 on this machine while it was
+loaded 310.0 (doc/failures.rst, Stopped testbench over its time-out on a busy host). The same three pump runs of the
+ess_pump configuration took 282 s here against 136 s in that CI run. doc/cpu.rst splits the run by testbench. The crossings of the specification's ranges
+are in doc/crossings.rst (`make crossings` on b3caeee, with the crossing oscillator and the lower-threshold option), and
+every figure still unmet is listed in `signoff/pending`, which the tests print.
+
+The efficiency row is met: at 2 uA the cell delivers 10.08 uW with the hold at 2.667 V, 52.88 % (efficiency testbench),
+and doc/power.rst shows where the cell's current goes. The 0.45 V row is still missed. The lowest cell voltage of a
+cold start with a 1 uA load is 0.483 V at tt, 0.545 V at ss and 0.452 V at ff with LOWTH open, and 0.483, 0.538 and
+0.444 V with LOWTH tied to VHOLD (`make vin-min` on 142c4ba, doc/datasheet.md), so VIN 0.45 V at tt gives no hand-off.
+doc/failures.rst records the attempts at both rows.
 
 ### Drawn pump
 
@@ -137,9 +172,10 @@ named in the configuration, which must fail.
 
 | patch | slip | row that must fail |
 |---|---|---|
-| det_divider_swapped | the detector's divider capacitors swapped | det_threshold |
+| det_divider_swapped | the detector's divider segments on either side of the hand-off tap swapped (3 units above it, 15 below) | det_threshold |
 | pump_branch_same_phase | the second pump stage's B flying capacitors on PHI2 with its A branch, in the schematic and the layout script alike, so LVS still matches | startup: at ss the model's hold stalls at 1.571 V, short of the 1.629 V threshold (`signoff sim signoff/esscoldstart.toml model --corner ss` on a patched copy) |
 | pump_unit_cap_crossed | one unit capacitor of the drawn pump tied to the other branch's strap | lvs of ess_pump |
+| det_lowth_inverted | the strap select inverted, so LOWTH tied to VHOLD foots the standard Schmitt | det_lower_threshold: the lower-threshold testbench reads the standard threshold, near 1.6 V, at every corner |
 
 ## Layout
 
@@ -173,7 +209,7 @@ time of each testbench in the sign-off run in build/signoff. CI runs none of the
 `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges that the
 sign-off corners leave out; its results are in doc/crossings.rst. `make power` splits the cell's current at the
 efficiency point (doc/power.rst), `make vin-min` finds the lowest cell voltage of a cold start at tt, ss and ff by
-bisection (doc/datasheet.md), and `make npn` sweeps the kit's vertical NPN for the forward-bias estimate in
+bisection, with LOWTH open and tied to VHOLD (doc/datasheet.md), and `make npn` sweeps the kit's vertical NPN for the forward-bias estimate in
 doc/crossings.rst. Their configurations are in `sweeps/`. CI runs none of them.
 
 ## Layout of the repository
@@ -182,11 +218,11 @@ doc/crossings.rst. Their configurations are in `sweeps/`. CI runs none of them.
 |---|---|
 | spice/ | the blocks and the top level |
 | layout/ | the pump core's gdstk script and its picture |
-| model/ | the hold-node model and the measurements that read its curves from the runs |
-| benches/ | ngspice testbenches, the pump testbench's probe script, the model testbench and the solar cell model |
+| model/ | the hold-node model, the boost hand-off model and the measurements that read their curves from the runs |
+| benches/ | ngspice testbenches, the pump testbench's probe script, the model and boost testbenches and the solar cell model |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings |
 | sweeps/ | the configurations of the power, cold-start voltage and NPN runs |
-| tools/ | gm/ID tables (`gmid.py`), terminal-pair stress measurement (`stress.py`), datasheet tables (`datasheet.py`) and plots (`plots.py`) |
+| tools/ | gm/ID tables (`gmid.py`), terminal-pair stress measurement (`stress.py`), split of the output stages' current by line state (`power_split.py`), datasheet tables (`datasheet.py`) and plots (`plots.py`) |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design review, design failures, crossings, power at the efficiency point, CPU time of CI, layout picture and plots |
