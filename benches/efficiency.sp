@@ -12,12 +12,13 @@ Iload vhold 0 {iload}
 
 .control
 set num_threads=1
+option klu
 save v(vhold) v(vin) v(xcell.open) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
 
 * The run halts at a PHI1 edge after 200 us to find the period, then ends a period past the
 * window, since nothing later is measured. A halt on time alone would change the steps that follow.
 stop when v(xdut.phi1) > 0.2 when time > 200u
-tran 5n 260u 0 uic
+tran 10n 260u 0 uic
 if time[length(time) - 1] < 259u
   delete all
   let phi_mid = 0.5 * vecmax(v(xdut.vsw))

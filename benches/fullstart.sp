@@ -11,6 +11,7 @@ Bload vhold 0 I = {iload} * min(1, max(0, v(vhold) / 0.1))
 
 .control
 set num_threads=1
+option klu
 save v(vin) v(vhold) v(en) v(xdut.vpump) v(xdut.vsw) v(xdut.xhandoff.q) v(xdut.xhandoff.qb)
 
 * RUN 1: THE CIRCUIT AS IT IS

@@ -18,7 +18,7 @@ Rtest testsrc test 1k
 Vhold holdsrc 0 PWL(0 0 20u 0 40u {vref})
 Rhold holdsrc vhold 100
 
-.tran 5n {tstop} 0 uic
+.tran 10n {tstop} 0 uic
 
 .control
 set num_threads=1

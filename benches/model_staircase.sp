@@ -21,7 +21,7 @@ Rhold holdsrc vhold 100
 set num_threads=1
 option klu
 save v(holdsrc) i(Vhold) v(xdut.phi1) v(xdut.vsw) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
-tran 5n 284u 0 uic
+tran 10n 284u 0 uic
 echo "latch at start:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
 write staircase.raw v(holdsrc) i(Vhold) v(xdut.phi1) v(xdut.vsw) v(en)

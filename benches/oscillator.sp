@@ -32,7 +32,7 @@ CwPHI2 phi2 0 100f
 .control
 set num_threads=1
 save v(vin) v(phi1) v(phi2) v(xcell.open) i(Vcore) i(Vdrv) v(xosc.nbias) v(xosc.start)
-tran 2n 132u 0 uic
+tran 4n 132u 0 uic
 
 * START STATE
 let start_phi1 = v(phi1)[0]

@@ -16,6 +16,7 @@ Rhold holdsrc vhold 100
 
 .control
 set num_threads=1
+option klu
 save i(Vhold) v(vhold) v(xdut.vsw) v(xdut.phi1) v(xdut.xhandoff.q) v(xdut.xhandoff.qb) v(en)
 save v(xdut.out1) v(xdut.out2) v(xdut.out3)
 save v(xdut.vpump)
@@ -27,7 +28,7 @@ end
 * The run halts at a PHI1 edge after 90 us to find the period, then ends 1 us past the delivery
 * window, since nothing later is measured. A halt on time alone would change the steps that follow.
 stop when v(xdut.phi1) > 0.2 when time > 90u
-tran 5n 240u 0 uic
+tran 10n 240u 0 uic
 if time[length(time) - 1] < 239u
   delete all
   let phi_mid = 0.5 * vecmax(v(xdut.vsw))

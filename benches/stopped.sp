@@ -34,6 +34,7 @@ Rguard3 guard3 0 1meg
 
 .control
 set num_threads=1
+option klu
 set filetype=binary
 save all
 save @m.xdut.xhandoff.xpdis.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xhandoff.xpwh.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -587,3 +587,31 @@ side by side. Looked at and not taken, since each moved figures:
   8.684 uA at tt (0.34 %).
 - Shorter staircase levels in the model testbench: at ss the two halves of a level still differ by up to 1.8 % (5.2 %
   at 0.3 V) in the model run at ss of the cde25c6 run, so the levels are not longer than they need to be there.
+
+CPU cuts for the 120-minute budget
+----------------------------------
+
+The project's CI run of the tree before this change counted 150 CPU minutes against the budget of 120. We timed single
+runs with `signoff sim --corner` and one thread each, seven or eight runs side by side, on the testbenches that still
+stepped at 5 ns or 2 ns or used ngspice's default solver, and took what saved time without moving a figure by more than
+its measure's own scatter:
+
+- A 10 ns step in the pump, efficiency, model staircase and model reference testbenches, as in the cold-start and model
+  cold-start ones. The staircase run at tt took 138 against 207 CPU seconds, each level's current moving by 0.3 % or
+  less (6.297 against 6.315 uA at a 2.2 V hold). The pump run at tt read 7.6370 against 7.6406 uA, at ss 3.8722
+  against 3.876 uA.
+- The KLU solver in the pump, efficiency, stopped and full-start testbenches: the pump at ss 66.6 against 79.3 CPU
+  seconds with the same delivery to four digits, the stopped run at ff 382 against 465 with the same ratings and hold
+  current, and the full start 52 against 57 with the start-up cost 3.047 against 3.049 %.
+- A 4 ns step in the oscillator testbench: 62 against 102 CPU seconds at tt, with the core current 1.0764 against
+  1.0747 uA and the start 1.008 against 1.006 us.
+
+The peak forward bias in the pump is the figure that a step moves most: at tt it read 143.4 mV at 5 ns, 149.0 at
+10 ns and 162.1 with KLU as well, and at ss 185.1 against 203.6 mV, still a third under its 300 mV limit. The
+efficiency row read 52.88, 53.20 and 52.46 % in the same three runs. Looked at and not taken:
+
+- A 3 ns or 4 ns step in the clocks testbench: the both-high and both-low times of the same mismatch samples moved by
+  up to 0.7 ns and 1.4 ns, against 0.6 ns of margin on the both-high row.
+- KLU in the oscillator testbench: its run at ss had not finished after 20 minutes against 38 s with the default
+  solver, so it stays off there.
+- KLU in the cold-start and stress testbenches: the same CPU time within 3 %.
