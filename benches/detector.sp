@@ -1,5 +1,6 @@
 detector and hand-off: hold ramps, forced-set start and tap recovery
 .include detector.inc
+.csparam mismatch_on={MC_MM_SWITCH}
 
 .control
 set num_threads=1
@@ -47,6 +48,12 @@ print idet_na
 print bor_v
 print rearm
 destroy all
+
+* MISMATCH SAMPLES
+* Only the ramp figures have rows over mismatch, so a sample ends after the ramps.
+if mismatch_on > 0.5
+  quit
+end
 
 * FORCED SET
 * The latch starts set with the hold at the nominal BOR level, then the hold falls.

@@ -615,3 +615,8 @@ efficiency row read 52.88, 53.20 and 52.46 % in the same three runs. Looked at a
 - KLU in the oscillator testbench: its run at ss had not finished after 20 minutes against 38 s with the default
   solver, so it stays off there.
 - KLU in the cold-start and stress testbenches: the same CPU time within 3 %.
+
+The detector testbench's 90 mismatch samples ran all three of its transients, though only the ramps' figures (threshold,
+hysteresis and BOR level) have rows over mismatch. A sample now ends after the ramps: the deck reads the kit's mismatch
+switch and quits there. One sample at tt took 2.5 against 6.3 CPU seconds, with the same figures (sample 1 at tt reads
+1.594151 V in both), and the corner runs still run all three.
