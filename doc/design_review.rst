@@ -638,27 +638,33 @@ Review repairs
        ends 0.3 periods past its window with the same figures. The clean-clone CI run of 3a697e1 counted 245.8 and 1.7
        CPU minutes on a host that was slow that evening (the ess_pump configuration's three pump runs took 282 s
        against 136 s in the project's CI run of 6e03c23, which counted 149.9 and 1.1), still over the 120-minute
-       budget, and esscoldstart_ci_cpu stays in signoff/pending with these figures. The cuts looked at and not taken
-       are in Design failures, section CPU cuts looked at after the crossing oscillator.
+       budget. A 10 ns step in the pump, efficiency and model testbenches, a 4 ns step in the oscillator
+       testbench, the KLU solver in four more testbenches and detector mismatch samples that end after the ramps
+       (Design failures, section CPU cuts for the 120-minute budget) brought the clean-clone CI run of 1af4ab8 to
+       72.5 and 1.0 CPU minutes in 1334 s.
      - the kernel's count printed by CI; doc/cpu.rst
    * - RV-13
      - pump_forward_bias read 273 mV at its worst corner against its own 300 mV (9 %).
      - minor
      - No change of its own. With the crossing oscillator the forward body bias at the delivery point reads 185.1 mV
        at its worst corner, ss (CI run of 3a697e1), against 270.9 mV at ff before (CI run of a8c451e), 38 % under its
-       limit. These runs do not separate the share of the crossing from that of the slower clock.
+       limit. These runs do not separate the share of the crossing from that of the slower clock. With the pump
+       testbench's 10 ns step and KLU solver it reads 203.6 mV at ss (CI run of 1af4ab8), 32 % under its limit.
      - pump_forward_bias at every corner; the before and after table below
 
 The table gives the worst figure of every binding row, and of the own rows that the crossing oscillator touches, before
-(CI run of a8c451e) and after (CI run of 3a697e1, 3 corners and 30 mismatch samples at each). Every row stays met at
+(CI run of a8c451e) and after (CI run of 1af4ab8, 3 corners and 30 mismatch samples at each). Every row stays met at
 every corner, and every binding row keeps at least 20 % margin at its worst corner but ratings, which reads 89.24 %
 before and after (listed in signoff/pending, as before). The figures that moved:
 
-- pump_delivery at ss fell from 4.224 to 3.876 uA with the 17 % slower ring, spent for the efficiency row (DR-21); it
+- pump_delivery at ss fell from 4.224 to 3.872 uA with the 17 % slower ring, spent for the efficiency row (DR-21); it
   keeps 55 % margin, above the plan's 3.5 uA target.
-- startup at ss rose from 113.6 to 124.8 us with the smaller pump current at ss; 69 % margin.
-- osc_current fell from 1.135 to 1.075 uA and osc_startup rose from 0.888 to 1.006 us with the new oscillator.
-- stretch_efficiency rose from 43.19 to 52.88 %, and pump_forward_bias fell from 270.9 to 185.1 mV (RV-13).
+- startup at ss rose from 113.6 to 124.9 us with the smaller pump current at ss; 69 % margin.
+- osc_current fell from 1.135 to 1.076 uA and osc_startup rose from 0.888 to 1.008 us with the new oscillator.
+- stretch_efficiency rose from 43.19 to 52.46 %, and pump_forward_bias fell from 270.9 to 203.6 mV (RV-13).
+- The after column also holds the CPU cuts of Design failures, section CPU cuts for the 120-minute budget. The
+  10 ns step and the KLU solver in the pump testbench moved pump_forward_bias at ss from 185.1 to 203.6 mV and
+  the efficiency from 52.88 to 52.46 %, and the 10 ns staircase moved model_coldstart from 0.255 to 0.002 %.
 
 .. list-table::
    :header-rows: 1
@@ -678,13 +684,13 @@ before and after (listed in signoff/pending, as before). The figures that moved:
      - 89.24
    * - pump_delivery, uA
      - 4.224
-     - 3.876
+     - 3.872
    * - osc_current, uA
      - 1.135
-     - 1.075
+     - 1.076
    * - osc_startup, us
      - 0.888
-     - 1.006
+     - 1.008
    * - det_threshold, V
      - 1.560
      - 1.560
@@ -702,10 +708,10 @@ before and after (listed in signoff/pending, as before). The figures that moved:
      - 172.3
    * - startup, us
      - 113.6
-     - 124.8
+     - 124.9
    * - model_agreement, %
      - 0.682
-     - 0.5923
+     - 0.5410
    * - det_tap_recovery (own), mV
      - 50.00
      - 50.00
@@ -714,19 +720,19 @@ before and after (listed in signoff/pending, as before). The figures that moved:
      - 1.558
    * - pump_forward_bias (own), mV
      - 270.9
-     - 185.1
+     - 203.6
    * - quiescent_late (own), nA
      - 179.9
      - 181.5
    * - disconnect_startup_cost (own), %
      - 4.240
-     - 4.377
+     - 4.365
    * - model_coldstart (own), %
      - 0.5837
-     - 0.2554
+     - 0.001677
    * - stretch_efficiency, %
      - 43.19
-     - 52.88
+     - 52.46
    * - osc_gap_mismatch (own), ns
      - 7.940
      - replaced by the rows below
