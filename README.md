@@ -177,8 +177,9 @@ named in the configuration, which must fail.
 | patch | slip | row that must fail |
 |---|---|---|
 | det_divider_swapped | the detector's divider segments on either side of the hand-off tap swapped (3 units above it, 15 below) | det_threshold |
-| pump_branch_same_phase | the second pump stage's B flying capacitors on PHI2 with its A branch, in the schematic and the layout script alike, so LVS still matches | startup: at ss the model's hold stalls at 1.571 V, short of the 1.629 V threshold (`signoff sim signoff/esscoldstart.toml model --corner ss` on a patched copy) |
+| pump_branch_same_phase | the second pump stage's B flying capacitors on PHI2 with its A branch, in the schematic and the layout script alike, so LVS still matches | pump_delivery: the pump testbench at tt reads -0.004 uA against 7.64 uA without it (`signoff sim signoff/esscoldstart.toml pump --corner tt` on a patched copy) |
 | pump_unit_cap_crossed | one unit capacitor of the drawn pump tied to the other branch's strap | lvs of ess_pump |
+| osc_pmos_from_clock | the gate driver of PHI1's PMOS takes the ring's clock instead of its pre-driver, bypassing the non-overlap logic | osc_no_crowbar: the clocks testbench reads 56 ns of crowbar over two periods at ss, 39 ns at tt and 27 ns at ff, against none without it |
 | det_lowth_inverted | the strap select inverted, so LOWTH tied to VHOLD foots the standard Schmitt | det_lower_threshold: the lower-threshold testbench reads the standard threshold, near 1.6 V, at every corner |
 
 ## Layout
