@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from decks import DeckError, deck_text, simulate  # noqa: E402
 from model import measure  # noqa: E402
 from model.boost_handoff import STATED, BoostHandoff, Cell, HoldSide  # noqa: E402
-from model.hold_model import Curve, HoldModel, ModelError  # noqa: E402
+from model.hold_model import HoldModel, ModelError  # noqa: E402
 import stress  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -111,18 +111,6 @@ def read_detector(path):
     return {"v_hold": centres.tolist(), "i_clear_na": (clear * 1e9).tolist(), "i_set_na": (held * 1e9).tolist(),
             "vth_rise_v": vth, "vth_fall_v": vth_fall, "bor_v": bor, "en_delay_us": en_delay * 1e6,
             "c_hold_pf": HOLD_UNITS * c_unit * 1e12 + HOLD_WIRE_PF}
-
-
-def hold_model(record, detector):
-    """The hold model of one threshold option: the pump's curves with that option's detector run."""
-    det = record[detector]
-    pump = record["pump"]
-    return HoldModel(c_hold_pf=record["c_hold_pf"], c_charge=Curve(pump["c_v"], pump["c_pf"]),
-                     pump_net=Curve(pump["v_hold"], pump["i_ua"]),
-                     det_clear=Curve(det["v_hold"], np.asarray(det["i_clear_na"]) * 1e-3),
-                     det_set=Curve(det["v_hold"], np.asarray(det["i_set_na"]) * 1e-3),
-                     vth_v=det["vth_rise_v"], bor_v=det["bor_v"], delay_us=record["delay_us"],
-                     en_delay_us=det["en_delay_us"], iload_ua=record["iload_ua"], period_us=record["period_us"])
 
 
 def takeover_map(record, converter=STATED):
@@ -245,7 +233,7 @@ def main(argv=None):
                   "so there is no start-up time; the cold start on transistors is not run", file=sys.stderr)
         else:
             predicted["startup_us"] = startup
-        lower = hold_model(record, "detector_lower")
+        lower = HoldModel.from_record(record, "detector_lower")
         startup_lower = lower.startup()
         if startup_lower is None:
             print(f"model: with LOWTH tied to the hold, the hold stalls at {lower.stall_level():.3f} V, short of "
@@ -280,14 +268,12 @@ def main(argv=None):
                "bor_v": record["detector"]["bor_v"], "delay_us": record["delay_us"],
                "osc_start_us": record["osc_start_us"], "f_mhz": 1.0 / record["period_us"],
                "i_reference_ua": current}
-    figures.update({key: value for key, value in predicted.items() if key != "startup_lower_us"})
+    figures.update(predicted)
     if "coldstart" in record:
         figures["coldstart_us"] = record["coldstart"]["enable_us"]
         figures["coldstart_err_pct"] = abs(record["coldstart"]["err_pct"])
     figures["vth_lower_v"] = record["detector_lower"]["vth_rise_v"]
     figures["bor_lower_v"] = record["detector_lower"]["bor_v"]
-    if "startup_lower_us" in predicted:
-        figures["startup_lower_us"] = predicted["startup_lower_us"]
     figures["ictrl_max_ua"] = record["takeover"]["ictrl_max_ua"]
     figures["ictrl_max_lower_ua"] = record["takeover"]["ictrl_max_lower_ua"]
     for name, value in figures.items():

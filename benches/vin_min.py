@@ -8,8 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import DeckError, deck_text, simulate  # noqa: E402
-from model_bench import BENCHES, TIE_TOP, BenchError, read_coldstart  # noqa: E402
+from decks import DeckError  # noqa: E402
+from model_bench import TIE_TOP, BenchError, block_run, read_coldstart  # noqa: E402
 
 LOW_V = 0.35
 HIGH_V = 0.6
@@ -23,9 +23,7 @@ def enable_time(folder, environment, vdd, lowth):
     run.mkdir(exist_ok=True)
     params = {"vdd": f"{vdd:.4f}", "vhold": environment["SIGNOFF_VHOLD"], "iload": environment["SIGNOFF_ILOAD"],
               "tstop": f"{LIMIT_US + 1.0:.0f}u"}
-    text = deck_text(BENCHES / "model_coldstart.sp", environment, params, lines=[TIE_TOP] if lowth else [])
-    simulate(run, "coldstart", text, "coldstart.raw")
-    enable = read_coldstart(run / "coldstart.raw")
+    enable = read_coldstart(block_run(run, environment, "coldstart", params, lines=[TIE_TOP] if lowth else []))
     if enable is not None and enable > LIMIT_US:
         enable = None
     print(f"vin_min: {vdd:.3f} V: " + ("no enable" if enable is None else f"enable at {enable:.1f} us"),

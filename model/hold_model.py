@@ -69,8 +69,12 @@ class HoldModel:
 
     @classmethod
     def from_json(cls, path):
-        data = json.loads(Path(path).read_text())
-        det = data["detector"]
+        return cls.from_record(json.loads(Path(path).read_text()))
+
+    @classmethod
+    def from_record(cls, data, detector="detector"):
+        """From a model testbench record: its pump curves and one detector run."""
+        det = data[detector]
         volts = det["v_hold"]
         return cls(c_hold_pf=data["c_hold_pf"],
                    c_charge=Curve(data["pump"]["c_v"], data["pump"]["c_pf"]),

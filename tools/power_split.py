@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import measure  # noqa: E402
 import stress  # noqa: E402
 
 LINES = ("phi1", "phi2")
@@ -41,14 +43,6 @@ def read_window(path):
     return begin, end, int(periods)
 
 
-def crossings(time, level):
-    """Times at which a piecewise-linear signal passes zero, either way."""
-    sign = level > 0
-    index = np.nonzero(sign[:-1] != sign[1:])[0]
-    step = level[index + 1] - level[index]
-    return time[index] - level[index] * (time[index + 1] - time[index]) / step
-
-
 def split(vectors, begin, end, periods):
     """VDRV's average current in each state of the lines, in A, and each state's time a period, in s."""
     missing = [name for name in ("time", SUPPLY, CURRENT) + LINES if name not in vectors]
@@ -66,7 +60,10 @@ def split(vectors, begin, end, periods):
         if not np.any(margin[(time >= begin) & (time <= end)] > 0):
             raise SplitError(f"{line} never rises above half of VDRV in the window")
     points = [time[(time > begin) & (time < end)], np.array([begin, end])]
-    points += [cross[(cross > begin) & (cross < end)] for cross in (crossings(time, m) for m in margins)]
+    for margin in margins:
+        for rising in (True, False):
+            cross = measure.crossings(time, margin, 0.0, rising)
+            points.append(cross[(cross > begin) & (cross < end)])
     grid = np.unique(np.concatenate(points))
 
     current = np.interp(grid, time, vectors[CURRENT])
