@@ -3,8 +3,9 @@ esscoldstart whole circuit: hold level at hand-off from a dark start, both thres
 .include solar_cell.inc
 
 * A dark start ramps the hold as fast as the pump can, 40 to 55 V/ms at VIN 0.8 V, so the
-* detector's bias must be up before the hold nears the threshold. The figure is the hold at the
-* DET edge that sets the latch, not at a slow ramp's trip.
+* detector's bias must be up before the hold nears the threshold. The figure is the hold when EN
+* rises. The pump stops once the latch sets, so this is the hold at the DET edge that set it, or
+* higher if anything held the latch clear past that edge.
 .param lowsel=0
 
 * CELL, TOP AND LOADS
@@ -20,10 +21,9 @@ Iload vhold 0 {iload}
 .control
 set num_threads=1
 option klu
-save v(vhold) v(en) v(xdut.det)
+save v(vhold) v(en)
 
-* Each run halts once EN is up and ends 2 us later, so the last DET rise is the edge that set
-* the latch.
+* Each run halts once EN is up and ends 2 us later, so the last EN rise is the hand-off
 let k = 0
 while k < 2
   alterparam lowsel = $&k
@@ -38,21 +38,20 @@ while k < 2
     resume
   end
   delete all
+  let en_rel = v(en) - 0.5 * v(vhold)
   let en_s = -1
-  meas tran en_s when v(en)=1 rise=1
+  meas tran en_s when en_rel=0 rise=last
   if en_s < 0
     echo "run $&k: no enable within 400 us"
     quit 1
   end
-  let det_rel = v(xdut.det) - 0.5 * v(vhold)
-  meas tran det_s when det_rel=0 rise=last
-  meas tran det_v find v(vhold) at=det_s
+  meas tran handoff find v(vhold) at=en_s
   let enable_us = (en_s - 1u) * 1e6
   echo "run $&k: EN at $&enable_us us"
   if k = 0
-    echo "handoff_v = $&det_v"
+    echo "handoff_v = $&handoff"
   else
-    echo "handoff_lower_v = $&det_v"
+    echo "handoff_lower_v = $&handoff"
   end
   destroy all
   let k = k + 1

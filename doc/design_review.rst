@@ -9,7 +9,7 @@ of the stopped-pump change that followed. RV-7 to RV-10 come from a review of th
 next table gives every binding row before and after the changes made for the stretch rows. The section on the
 lower-threshold option and the boost model holds their reading, with every binding row before and after it. The section
 on the crossing at mid swing holds DR-20 to DR-22, read with the plan before the oscillator's output stages were
-changed, and the last section the review repairs RV-11 to RV-13, followed by every binding row before and after the
+changed, and the last section the review repairs RV-11 to RV-14, followed by every binding row before and after the
 crossing oscillator. Each fix is in the design or its benches, and no limit of the specification was eased.
 
 First review
@@ -651,6 +651,12 @@ Review repairs
        limit. These runs do not separate the share of the crossing from that of the slower clock. With the pump
        testbench's 10 ns step and KLU solver it reads 203.6 mV at ss (CI run of 1af4ab8), 32 % under its limit.
      - pump_forward_bias at every corner; the before and after table below
+   * - RV-14
+     - Dark start, 0 C, VIN 0.8 V: the slow detector bias held the Schmitts off until a 2.34 V hold (tt), 2.76 V
+       (ss).
+     - serious
+     - Bias start in the detector and hand-off block; wider lower-Schmitt input.
+     - darkstart_handoff, darkstart_handoff_lower
 
 The table gives the worst figure of every binding row, and of the own rows that the crossing oscillator touches, before
 (CI run of a8c451e) and after (CI run of 1af4ab8, 3 corners and 30 mismatch samples at each). Every row stays met at

@@ -620,3 +620,37 @@ The detector testbench's 90 mismatch samples ran all three of its transients, th
 hysteresis and BOR level) have rows over mismatch. A sample now ends after the ramps: the deck reads the kit's mismatch
 switch and quits there. One sample at tt took 2.5 against 6.3 CPU seconds, with the same figures (sample 1 at tt reads
 1.594151 V in both), and the corner runs still run all three.
+
+Dark start handed off far above the threshold at 0 C
+----------------------------------------------------
+
+Started dark with an empty hold at VIN 0.8 V, the whole circuit set the latch at a 2.34 V hold at tt, 0 C and 2.76 V
+at ss, 0 C, and with LOWTH tied to the hold at 1.66 to 2.76 V over the 0 C crossings (`signoff sim
+signoff/esscoldstart.toml darkstart` before the repair). The detector testbench's 2 V/ms ramps had read 1.56 to 1.61 V.
+At VIN 0.8 V the pump lifts the hold at 40 to 55 V/ms. The detector's bias node PB carries the gates of every mirror
+leg, whose load is on VH, and only the native reference (0.6 nA at ss, 0 C) opens VH - PB, so PB rode up with the
+hold and BG held the Schmitts footed off until the ramp slowed.
+
+- XMsu pulls PB to VSS while BG is low. With it DET rose at a 1.75 V hold at ss, 0 C. The same slow start had held
+  PB for about 70 us after the pump testbench's 20 us hold ramp at ss, 0 C, while the detector drew about 0.38 uA of
+  the delivery (a pending row until now). With the start, pump_delivery at ss reads 4.193 against 3.872 uA (`signoff
+  run` before and after the repair).
+- The hand-off block then held the latch clear through TEST: its own bias was as slow, and XT, charged by one mirror
+  leg, lagged the hold. It has the same start, BG against a fifth of its reference. A MIM from VH to XT, tried first,
+  kept XT up on the ramp but delayed the hand-off after TEST falls at a 3.6 V hold (the stress testbench's empty start
+  at ff, 0 C saw the clocks run after its guard) and was taken out. A second XT leg was tried and not kept, since one
+  leg holds once the bias is up.
+- With the bias up, the lower Schmitt still tripped 0.15 V above its slow-ramp level at ss on a 50 V/ms ramp (1.53
+  against 1.38 V on the detector alone), 0.12 V at tt and 0.08 V at ff. About half is PB's lag on the ramp (VH - PB
+  reads 1.00 against 0.955 V), the rest the nanoamp legs slewing XL. Neither a stronger reference with wider inputs, a
+  weaker start, a smaller XL load nor a cascode bought more than 20 mV. The lower Schmitt's input went from W 6.4 to
+  8 um, which lowers both of its trips by about 25 mV, and its second hysteresis leg from L 8 to 20 um, which lowers the
+  rising trip alone. The slow-ramp rising trip now lies near 1.34 V, the falling trip keeps 117 mV above BOR in the
+  worst mismatch sample, and the dark start in the lower mode hands off at 1.36 to 1.45 V.
+- After these changes the coldstart testbench at tt, 70 C, VIN 0.8 V cleared the latch when DET fell 16 us after EN:
+  DET fell in under 10 ns, inside one 20 ns step, and the solver took the latch to its other state. The same deck with
+  a 5 ns step limit kept it set. DET's pull-down is now L 4 um, so its fall spans several steps.
+- One full run of the configuration on the way read ratings at 96.4 % at ff, 0 C, VIN 0.8 V: the DG pull-down's
+  middle node DN stood at 5.26 V, 1.7 V above the hold, for one 4.6 ns step while the latch set. No charge path can
+  lift DN above the hold, and the same testbench with 1 fF wire estimates on the new bias-start nodes BA and BGB, which
+  every internal node carries (RV-8), read 89.25 % as before. The pending row on the ratings margin stands.

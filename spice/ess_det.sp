@@ -79,6 +79,10 @@ XDsub5 VSS NSUB4 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18
 * input devices' over process and temperature, so the trip stays near Vtn / k.
 XMref PB VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=20 L=20 AD=10 AS=10 PD=41 PS=41  ; 0.6, 4 and 30 nA at ss, tt, ff
 XPref PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 AD=1 AS=1 PD=5 PS=5  ; each W=1 leg carries half the reference
+* Bias start. PB's gate load sits on VH and the reference alone takes hundreds of microseconds
+* to open VH - PB at ss, 0 C, so on a dark start at VIN 0.8 V the Schmitts stayed footed off
+* until the hold was far above the threshold. XMsu pulls PB down while BG is low.
+XMsu PB BGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 
 * BIAS GOOD
 * One mirror leg against a fifth of the reference. Below about 0.9 V the PMOS legs are weaker
@@ -103,16 +107,17 @@ XNdz ZD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.
 XNdk ZD BGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 
 * LOWER HAND-OFF SCHMITT
-* The hand-off Schmitt on TAPL with four times the input gate against mismatch, at the same W/L
-* so that it trips near the same tap voltage. The hysteresis legs are sized for this level:
-* the lower mode has less room above BOR, and mismatch spreads the hysteresis more at ff.
+* The hand-off Schmitt on TAPL with five times the input gate against mismatch. On the pump's
+* fastest ramps (about 50 V/ms) it trips up to 0.1 V above its slow-ramp level, so the input is
+* wider than the standard Schmitt's W/L and the second hysteresis leg weak, which set the slow
+* trip near 1.34 V and keep the falling trip 100 mV above BOR.
 XPlow1 XL PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
 XPlow2 XL PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
 XPlow4 XL PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
 XPlow3 HL PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
-XPlow5 HL PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3  ; five legs to three once tripped
+XPlow5 HL PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3  ; a weak second hysteresis leg
 XPlowh XL ZL HL VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
-XNlow XL TAPL SL VSS sky130_fd_pr__nfet_g5v0d10v5 W=6.4 L=2.6 AD=3.2 AS=3.2 PD=13.8 PS=13.8  ; 16.6 um2 of gate
+XNlow XL TAPL SL VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=2.6 AD=4 AS=4 PD=17 PS=17  ; 20.8 um2 of gate
 XNlf SL BG NLF VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5
 XNls NLF LT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 AD=1 AS=1 PD=5 PS=5  ; off with LOWTH low
 XPlz ZL XL VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
@@ -133,13 +138,14 @@ XNlo LT LB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=
 * HAND-OFF SELECT
 * The strap foots only the selected Schmitt, so the other one never switches and its output
 * stays low. DET is the OR of both outputs. A select gate on the outputs alone let the idle
-* Schmitt's edge set the latch in the solver during long steps.
+* Schmitt's edge set the latch in the solver during long steps. DET falls slowly for the same
+* reason: a 10 ns fall after hand-off, inside one 20 ns step, cleared the latch in the solver.
 XPor1 NOR1 ZD VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 AD=0.42 AS=0.42 PD=2.84 PS=2.84
 XPor2 DN ZL NOR1 VH sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5 AD=0.42 AS=0.42 PD=2.84 PS=2.84
 XNor1 DN ZD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XNor2 DN ZL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 XPdo DET DN VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 AD=0.5 AS=0.5 PD=3 PS=3
-XNdo DET DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNdo DET DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.84 PS=1.84
 
 * BROWN-OUT SCHMITT
 XPbor1 XB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3

@@ -3,6 +3,16 @@
 XMref PB VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=10 L=20 AD=5 AS=5 PD=21 PS=21  ; about 2 nA at tt
 XPref PB PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=8 AD=1 AS=1 PD=5 PS=5
 
+* BIAS START
+* As in the detector, a leg against a fifth of the reference tells when the bias is up, and
+* XMsu pulls PB down until it is. Without it XT lagged the hold on a dark start at VIN 0.8 V
+* and TEST held the latch clear far above the threshold.
+XPbg BA PB VH VH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 AD=0.5 AS=0.5 PD=3 PS=3
+XMbg BA VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=2 L=20 AD=1 AS=1 PD=5 PS=5
+XPbgi BGB BA VH VH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XNbgi BGB BA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+XMsu PB BGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 AD=0.21 AS=0.21 PD=1.84 PS=1.84
+
 * TEST INPUT
 * The native pull-down holds an undriven TEST low with or without a hold supply.
 XMtpd TEST VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=1 L=20 AD=0.5 AS=0.5 PD=3 PS=3
@@ -158,6 +168,8 @@ CwYN YN VSS 2f
 CwDN DN VSS 1f
 CwZ Z VSS 2f
 CwPB PB VSS 5f
+CwBA BA VSS 1f
+CwBGB BGB VSS 1f
 CwXT XT VSS 1f
 CwCLRT CLRT VSS 2f
 CwCLRB CLRB VSS 2f

@@ -23,8 +23,8 @@ One subcircuit a file in `spice/`, sized from gm/ID tables that `make gmid` gene
 |---|---|---|---|
 | ess_osc | VDD VDRV PHI1 PHI2 VSS | VSW | 7-stage current-starved ring on a weak-inversion beta-multiplier bias with start-up, and break-before-make output stages on VDRV with separate PMOS and NMOS gate drives, interlocked on their real gates, so that PHI1 and PHI2 cross at mid swing |
 | ess_pump | VIN PHI1 PHI2 OUT1 OUT2 OUT3 VOUT VSS | VSW | 4 cross-coupled stages x 2 branches, 8 x (30 x 30 um) MIM per flying cap, the last stage (ess_pump_last) with 12 um PMOS, which drained the hold in the non-overlap gap of an earlier oscillator when wider; drawn in `layout/`. OUT1 to OUT3 bring out the stage outputs for the well junctions, which ess_pump_wells holds one level up |
-| ess_det | VH LOWTH DET BOR VSS | VHOLD | MIM divider of 31 units with taps at 0.6 (BOR), 0.48 (lower hand-off) and 0.4 (hand-off) of VH, a DC path of five LVT PMOS and a second chain of five for the middle tap, three NMOS-input Schmitts (g5v0d10v5); LOWTH foots the selected hand-off Schmitt |
-| ess_handoff | VH VIN VSW VPUMP DET BOR TEST EN VSS | VHOLD, VIN | latch cleared by BOR or TEST, level shift, VIN switch with well bias, VSW clamp once EN is up, EN delay and driver, pump output disconnect (g5v0d10v5, W/L 30) with comparator-gated gate and switched n-well |
+| ess_det | VH LOWTH DET BOR VSS | VHOLD | MIM divider of 31 units with taps at 0.6 (BOR), 0.48 (lower hand-off) and 0.4 (hand-off) of VH, a DC path of five LVT PMOS and a second chain of five for the middle tap, three NMOS-input Schmitts (g5v0d10v5) on a native-reference bias with a start-up; LOWTH foots the selected hand-off Schmitt |
+| ess_handoff | VH VIN VSW VPUMP DET BOR TEST EN VSS | VHOLD, VIN | latch cleared by BOR or TEST (its receiver on a native-reference bias with a start-up), level shift, VIN switch with well bias, VSW clamp once EN is up, EN delay and driver, pump output disconnect (g5v0d10v5, W/L 30) with comparator-gated gate and switched n-well |
 | esscoldstart | VIN VHOLD TEST LOWTH EN VSS | | top level: the four blocks, the pump's well junctions, the 200 pF hold capacitor, VSW decoupling, wire loads |
 
 ## Model
