@@ -174,7 +174,7 @@ Review of the first cut
      - det_tap_recovery missed at ss, 0 C (296 mV): the 5 V PMOS tap chain passes about 0.3 pA a segment there.
      - serious
      - A chain of five pfet_01v8_lvt (0.8 V each at a 4 V hold), with two trim MIMs that bring the capacitive ratio to
-       the chain's, so the threshold does not depend on the ramp rate.
+       the chain's, so the taps' ratio does not depend on the ramp rate.
      - det_tap_recovery and det_threshold_recovered at every corner; the threshold and mismatch rows
    * - RV-4
      - The quiescent window reads -27 nA at tt and ss, because the switch's well is still rising 20 us after EN and

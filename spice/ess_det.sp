@@ -38,8 +38,7 @@ CwTAPB TAPB VSS 17f  ; bottom plates of the top segment
 CwTAPL TAPL VSS 55f  ; bottom plates of the upper segment
 CwTAPD TAPD VSS 83f  ; bottom plates of the lower segment
 * Three small MIMs from VH make up for the taps' load to VSS (bottom plates, chain wells, Schmitt
-* gates), so a fast ramp sees the chain's ratio too and the threshold does not depend on how fast
-* the hold rises. Their bottom plates sit on VH.
+* gates), so a fast ramp sees the chain's ratio too. Their bottom plates sit on VH.
 XCtrimb TAPB VH sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1  ; trims set on 2 V/ms ramps at the three corners
 XCtriml TAPL VH sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4 MF=1
 XCtrimd TAPD VH sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 MF=1
