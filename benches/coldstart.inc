@@ -50,9 +50,11 @@ end
 delete all
 echo "latch at start, threshold run:"
 print v(xdut.xhandoff.q)[0] v(xdut.xhandoff.qb)[0] v(en)[0]
+* Below about 1 V of hold DET can drift up to half the hold while BOR keeps the latch clear, so
+* the threshold is read at the last DET rise, the one that halted the run.
 let det_rel = v(xdut.det) - 0.5 * v(vhold)
 let threshold_v = -1
-meas tran threshold_v find v(vhold) when det_rel=0 rise=1
+meas tran threshold_v find v(vhold) when det_rel=0 rise=last
 if threshold_v < 0
   echo "threshold run: DET never rose"
   quit 1

@@ -647,9 +647,17 @@ hold and BG held the Schmitts footed off until the ramp slowed.
   8 um, which lowers both of its trips by about 25 mV, and its second hysteresis leg from L 8 to 20 um, which lowers the
   rising trip alone. The slow-ramp rising trip now lies near 1.34 V, the falling trip keeps 117 mV above BOR in the
   worst mismatch sample, and the dark start in the lower mode hands off at 1.36 to 1.45 V.
+- The start acts only while BG is low, so falls do not see it. A deck of the detector alone at 0 C (not kept in the
+  project) read the standard falling trip on 5 and 20 V/ms falls within 2 mV of the design before the start at tt,
+  ss and ff. On a 50 V/ms fall both designs trip far below the slow-ramp level at ss (0.69 V before, 0.28 V after),
+  since the legs' bias lags the falling hold; tt and ff read the same as before.
 - After these changes the coldstart testbench at tt, 70 C, VIN 0.8 V cleared the latch when DET fell 16 us after EN:
   DET fell in under 10 ns, inside one 20 ns step, and the solver took the latch to its other state. The same deck with
   a 5 ns step limit kept it set. DET's pull-down is now L 4 um, so its fall spans several steps.
+  Below about 1 V of hold the weaker pull-down lets DET drift up to half the hold while BOR keeps the latch clear,
+  and the coldstart testbenches then read 0.68 V as the threshold and pre-charged the hold to 0.58 V (clean-clone CI
+  run of 4082b1c, every row met). They now read the threshold at the last DET rise, the one that halts the run:
+  1.618 V and 1.372 V at tt (`signoff sim` of coldstart and coldstart_lower at tt).
 - One full run of the configuration on the way read ratings at 96.4 % at ff, 0 C, VIN 0.8 V: the DG pull-down's
   middle node DN stood at 5.26 V, 1.7 V above the hold, for one 4.6 ns step while the latch set. No charge path can
   lift DN above the hold, and the same testbench with 1 fF wire estimates on the new bias-start nodes BA and BGB, which
