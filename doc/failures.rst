@@ -654,9 +654,10 @@ hold and BG held the Schmitts footed off until the ramp slowed.
 - After these changes the coldstart testbench at tt, 70 C, VIN 0.8 V cleared the latch when DET fell 16 us after EN:
   DET fell in under 10 ns, inside one 20 ns step, and the solver took the latch to its other state. The same deck with
   a 5 ns step limit kept it set. DET's pull-down is now L 4 um, so its fall spans several steps.
-  Below about 1 V of hold the weaker pull-down lets DET drift up to half the hold while BOR keeps the latch clear,
-  and the coldstart testbenches then read 0.68 V as the threshold and pre-charged the hold to 0.58 V (clean-clone CI
-  run of 4082b1c, every row met). They now read the threshold at the last DET rise, the one that halts the run:
+  Below about 1 V of hold DET can drift up to half the hold while BOR keeps the latch clear (the detector alone at
+  ff did so before these changes too). With the bias start and the weaker pull-down it did so at tt as well, and the
+  coldstart testbenches read 0.68 V as the threshold and pre-charged the hold to 0.58 V (clean-clone CI run of
+  4082b1c, every row met). They now read the threshold at the last DET rise, the one that halts the run:
   1.618 V and 1.372 V at tt (`signoff sim` of coldstart and coldstart_lower at tt).
 - One full run of the configuration on the way read ratings at 96.4 % at ff, 0 C, VIN 0.8 V: the DG pull-down's
   middle node DN stood at 5.26 V, 1.7 V above the hold, for one 4.6 ns step while the latch set. No charge path can
